@@ -1,0 +1,48 @@
+# Escalo build
+
+BUILD    := build
+IVERILOG := iverilog -g2012 -Wall
+VVP      := vvp -n
+PYTHON   ?= python3
+
+# d_cosim with simulation="ivlng" loads ivlng.so and ivlng.vpi from the
+# ngspice library folder (/usr/local/lib/ngspice here), so decks need no path.
+
+.PHONY: setup rtl seq test check channel clean
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+	$(MAKE) rtl
+
+rtl: $(BUILD)/rtl/seq_cosim.vvp
+
+seq: $(BUILD)/rtl/tb_seq.vvp
+	$(VVP) $<
+
+$(BUILD)/rtl/seq_cosim.vvp: rtl/seq_cosim.sv rtl/seq.sv | $(BUILD)/rtl
+	$(IVERILOG) -s seq_cosim -o $@ $^
+
+$(BUILD)/rtl/tb_seq.vvp: rtl/tb_seq.sv rtl/seq.sv | $(BUILD)/rtl
+	$(IVERILOG) -s tb_seq -o $@ $^
+
+$(BUILD)/rtl:
+	mkdir -p $@
+
+# measurement tests, then every configuration through signoff
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+# the channel at tt, with its output plot
+channel: rtl
+	signoff sim signoff/escalo.toml channel --corner tt
+	$(PYTHON) doc/plot_channel.py build/signoff/escalo.sim.channel/spec/channel/tt doc/channel_tt.png
+
+clean:
+	rm -rf $(BUILD)

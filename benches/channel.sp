@@ -1,0 +1,41 @@
+Escalo channel gain, flatness, SINAD, ripple and power
+.include ip/escalo.spice
+
+* One transient holds four segments, because d_cosim cannot load the sequencer a second time
+* in one ngspice run: high range at 100 Hz and 150 Hz, then RANGE falls and the low range
+* runs at 100 Hz and 150 Hz. Each tone starts at zero phase on its segment's edge.
+.param t150hi=12m thi=20.6667m t150lo=32.6667m
+
+* supply and bias current drawn out of IBIAS
+* 10 us supply ramp from zero, so no node starts where a floating operating point left it
+vdd vdd 0 pwl(0 0 10u {vdd})
+ibias ibias 0 100n
+
+* 1 mV peak differential at VDD/2 through 10 kOhm per side
+vmid mid 0 {vdd/2}
+btone tone 0 v = 0.5m*(time < t150hi ? sin(2*pi*100*time) : time < thi ? sin(2*pi*150*(time - t150hi)) : time < t150lo ? sin(2*pi*100*(time - thi)) : sin(2*pi*150*(time - t150lo)))
+einp inps mid tone 0 1
+einn inns mid tone 0 -1
+rinp inps inp 10k
+rinn inns inn 10k
+
+* 160 kHz clock with 5 ns edges, reset released after 60 us, low range from thi
+vclk clk 0 pulse(0 {vdd} 12u 5n 5n 3.12u 6.25u)
+vrstn rst_n 0 pwl(0 0 60u 0 60.005u {vdd})
+vrange range 0 pwl(0 0 10u {vdd} {thi} {vdd} {thi + 5n} 0)
+
+xdut vdd 0 inp inn outp outn ibias clk rst_n range escalo
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+.save v(inp) v(inn) v(outp) v(outn) i(vdd)
+
+.control
+set num_threads=1
+
+* d_cosim loads the sequencer from the working folder
+shell ln -sf "$ROOT/build/rtl/seq_cosim.vvp" seq_cosim.vvp
+tran 1u 41.5m uic
+write channel.raw v(inp) v(inn) v(outp) v(outn) i(vdd)
+.endc
+.end

@@ -1,0 +1,52 @@
+"""Channel gain, flatness, SINAD, ripple and power from the four segments of one transient."""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from escalo import rawfile, sine  # noqa: E402
+
+FCHOP = 5e3
+
+# segment: tone (Hz) and the start of its fit, 2 ms after the segment's edge (s)
+SEGMENTS = {
+    "hi100": (100.0, 2e-3),
+    "hi150": (150.0, 14e-3),
+    "lo100": (100.0, 22.6667e-3),
+    "lo150": (150.0, 34.6667e-3),
+}
+
+
+def main():
+    plot = rawfile.read(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "channel.raw"))
+    t = plot.scale
+    vin = plot["v(inp)"] - plot["v(inn)"]
+    vout = plot["v(outp)"] - plot["v(outn)"]
+
+    # gains of both ranges at 100 Hz and 150 Hz, one whole period each
+    gains = {}
+    for name, (freq, start) in SEGMENTS.items():
+        gains[name] = sine.gain_db(t, vin, vout, freq, start, 1)
+        print(f"channel: {name} gain {gains[name]:.3f} dB")
+
+    figures = {
+        "gain_hi_db": gains["hi100"],
+        "gain_lo_db": gains["lo100"],
+        "step_db": gains["hi100"] - gains["lo100"],
+        "flat_hi_db": gains["hi150"] - gains["hi100"],
+        "flat_lo_db": gains["lo150"] - gains["lo100"],
+    }
+
+    # distortion, ripple and power of the high range at 100 Hz
+    freq, start = SEGMENTS["hi100"]
+    figures["sinad_hi_db"] = sine.sinad_db(t, vout, freq, start, 1)
+    figures["ripple_hi_mv"] = 1e3 * sine.ripple_peak(t, vout, freq, FCHOP, start, 1)
+    supply = sine.time_mean(t, -plot["i(vdd)"], start, start + 1 / freq)
+    figures["power_uw"] = 1e6 * float(os.environ["SIGNOFF_VDD"]) * supply
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,33 @@
+Escalo common-mode rejection at 50 Hz
+.include ip/escalo.spice
+
+* 10 us supply ramp from zero, so no node starts where a floating operating point left it
+vdd vdd 0 pwl(0 0 10u {vdd})
+ibias ibias 0 100n
+
+* 100 mV 50 Hz common mode and 1 mV 150 Hz differential, 10 kOhm per side
+vcm cms 0 dc {vdd/2} sin({vdd/2} 0.1 50)
+vinp inps cms dc 0 sin(0 0.5m 150)
+vinn inns cms dc 0 sin(0 -0.5m 150)
+rinp inps inp 10k
+rinn inns inn 10k
+
+vclk clk 0 pulse(0 {vdd} 12u 5n 5n 3.12u 6.25u)
+vrstn rst_n 0 pwl(0 0 60u 0 60.005u {vdd})
+vrange range 0 pwl(0 0 10u {vdd})
+
+xdut vdd 0 inp inn outp outn ibias clk rst_n range escalo
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+.save v(inp) v(inn) v(outp) v(outn)
+
+.control
+set num_threads=1
+
+* d_cosim loads the sequencer from the working folder
+shell ln -sf "$ROOT/build/rtl/seq_cosim.vvp" seq_cosim.vvp
+tran 1u 22m uic
+write cmrr.raw v(inp) v(inn) v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,130 @@
+"""Input-referred noise estimate: .noise of the tracking channel, folded by the track-and-hold."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from escalo import noise, rawfile  # noqa: E402
+
+FCHOP = 5e3
+FSIG = 100.0
+
+# The two banks of an output are read in turn, so the buffer sees a held sequence at twice the
+# chopping rate, and it never sees a tracking varactor, so the output's tracking duty is zero.
+HOLD_RATE = 2 * FCHOP
+OUTPUT_DUTY = 0.0
+
+# varactor in strong inversion, its Cgp and the level-shift MIM, at tt
+TRACK_CAP = 2.3e-12
+
+DECK = """Escalo tracking-channel noise, range {range_name}
+.include {header}
+.include {netlist}
+.options sparse
+
+vdd vdd 0 {vdd}
+ibias ibias 0 100n
+
+* noiseless source, as input-referred noise is defined
+vmid mid 0 {half}
+vdiff inps mid dc 0 ac 1
+rinp inps inp 10k noisy=0
+rinn mid inn 10k noisy=0
+
+* chopper static in PH1, bank A tracking
+vph1 ph1 0 {vdd}
+vph1b ph1b 0 0
+vph2 ph2 0 0
+vph2b ph2b 0 {vdd}
+vrng rng 0 {rng}
+vrngb rngb 0 {rngb}
+vrstb rstb 0 {vdd}
+vtrka trka 0 {vdd}
+vtrkab trkab 0 0
+vtrkb trkb 0 0
+vtrkbb trkbb 0 {vdd}
+vrda rda 0 0
+vrdab rdab 0 {vdd}
+vrdb rdb 0 0
+vrdbb rdbb 0 {vdd}
+vbsta bsta 0 0
+vbstb bstb 0 0
+
+xfront inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb vcm vdd 0 front
+xota snp snn onp onn onp onn vcm vbn ibias vdd 0 ota
+xdemod onp onn dp dn trka trkab trkb trkbb rda rdab rdb rdbb bsta bstb vdd 0 demod
+
+.control
+set num_threads=1
+noise v(onp,onn) vdiff dec 20 10 10meg
+setplot noise1
+write {raw} onoise_spectrum inoise_spectrum
+.endc
+.end
+"""
+
+
+def run_range(name, rng, folder, env):
+    vdd = float(env["SIGNOFF_VDD"])
+    raw = os.path.join(folder, f"noise_{name}.raw")
+    deck = os.path.join(folder, f"noise_{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(DECK.format(range_name=name, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                                 vdd=vdd, half=vdd / 2, rng=rng * vdd, rngb=(1 - rng) * vdd, raw=raw))
+
+    # run ngspice and refuse a run that did not finish
+    print(f"noise: ngspice on the {name} range")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"noise_{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    # ngspice can exit 0 after an error, so its log is read as well
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lstrip().startswith("Error")]
+    if result.returncode != 0 or errors or not os.path.exists(raw):
+        raise SystemExit(f"noise: ngspice failed on the {name} range: {errors[:1]}")
+    return rawfile.read(raw)
+
+
+def estimate(plot, temp_c, track_cap):
+    """Input-referred density (V/rtHz) at FSIG, and the figures behind it."""
+    freq = plot.scale
+    onoise = np.abs(plot["onoise_spectrum"])
+    inoise = np.abs(plot["inoise_spectrum"])
+
+    # the chopped signal sits at FCHOP, where the output density is taken as white
+    gain = np.interp(FCHOP, freq, onoise / inoise)
+    white = np.interp(FCHOP, freq, onoise) ** 2
+
+    # noise bandwidth above FCHOP / 2, where the OTA's own flicker noise is cancelled by the demodulator
+    band = freq >= FCHOP / 2
+    bandwidth = np.trapezoid(onoise[band] ** 2, freq[band]) / white
+
+    # both varactors of a differential sample add their kT/C
+    ktc = 2 * noise.ktc_psd(temp_c, track_cap, HOLD_RATE)
+
+    density = noise.input_referred(white, bandwidth, FSIG, HOLD_RATE, OUTPUT_DUTY, ktc, gain)
+    return density, gain, bandwidth
+
+
+def main():
+    env = os.environ
+    folder = env.get("SIGNOFF_DIR", ".")
+    temp_c = float(env["SIGNOFF_TEMP"])
+
+    densities = {}
+    for name, rng in (("high", 1), ("low", 0)):
+        plot = run_range(name, rng, folder, env)
+        density, gain, bandwidth = estimate(plot, temp_c, TRACK_CAP)
+        densities[name] = density
+        print(f"noise: {name} range, gain {20 * np.log10(gain):.2f} dB at 5 kHz, "
+              f"noise bandwidth {bandwidth / 1e3:.1f} kHz, {1e9 * density:.1f} nV/rtHz")
+
+    print("noise: estimate from .noise with track-and-hold folding, not a periodic noise analysis")
+    print(f"vn_nv = {1e9 * densities['high']:.4g}")
+    print(f"vn_lo_nv = {1e9 * densities['low']:.4g}")
+
+
+if __name__ == "__main__":
+    main()

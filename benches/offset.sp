@@ -1,0 +1,37 @@
+Escalo input offset and zero-input ripple
+.include ip/escalo.spice
+
+* One transient steps the DC input from zero to +0.5 mV and -0.5 mV, 4 ms each, because d_cosim
+* cannot load the sequencer a second time in one ngspice run.
+
+* 10 us supply ramp from zero, so no node starts where a floating operating point left it
+vdd vdd 0 pwl(0 0 10u {vdd})
+ibias ibias 0 100n
+
+* differential DC input through 10 kOhm per side
+vmid mid 0 {vdd/2}
+vstep step 0 pwl(0 0 4m 0 4.001m 0.5m 8m 0.5m 8.001m -0.5m)
+einp inps mid step 0 0.5
+einn inns mid step 0 -0.5
+rinp inps inp 10k
+rinn inns inn 10k
+
+vclk clk 0 pulse(0 {vdd} 12u 5n 5n 3.12u 6.25u)
+vrstn rst_n 0 pwl(0 0 60u 0 60.005u {vdd})
+vrange range 0 pwl(0 0 10u {vdd})
+
+xdut vdd 0 inp inn outp outn ibias clk rst_n range escalo
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+
+* d_cosim loads the sequencer from the working folder
+shell ln -sf "$ROOT/build/rtl/seq_cosim.vvp" seq_cosim.vvp
+tran 1u 12m uic
+write offset.raw v(outp) v(outn)
+.endc
+.end

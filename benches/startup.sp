@@ -1,0 +1,31 @@
+Escalo start-up from a 10 us supply ramp
+.include ip/escalo.spice
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+ibias ibias 0 100n
+
+* inputs at rest
+vinp inps 0 {vdd/2}
+vinn inns 0 {vdd/2}
+rinp inps inp 10k
+rinn inns inn 10k
+
+vclk clk 0 pulse(0 {vdd} 12u 5n 5n 3.12u 6.25u)
+vrstn rst_n 0 pwl(0 0 60u 0 60.005u {vdd})
+vrange range 0 pwl(0 0 10u {vdd})
+
+xdut vdd 0 inp inn outp outn ibias clk rst_n range escalo
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+.save v(xdut.onp) v(xdut.onn) v(xdut.snp) v(xdut.snn) v(xdut.vbn) v(xdut.vcm) i(vdd)
+
+.control
+set num_threads=1
+
+* d_cosim loads the sequencer from the working folder
+shell ln -sf "$ROOT/build/rtl/seq_cosim.vvp" seq_cosim.vvp
+tran 1u 3m uic
+write startup.raw v(xdut.onp) v(xdut.onn) v(xdut.snp) v(xdut.snn) v(xdut.vbn) v(xdut.vcm) i(vdd)
+.endc
+.end

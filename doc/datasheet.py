@@ -1,0 +1,66 @@
+"""Write the performance table of doc/datasheet.md from a sign-off run's values."""
+import collections
+import csv
+import sys
+import tomllib
+
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+
+
+def limits(paths):
+    """Row name to (min, max, unit, about, stretch) from the configuration files."""
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                rows[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""),
+                                      spec.get("about", ""), spec.get("stretch", False))
+    return rows
+
+
+def bound(low, high):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f">= {low:g}"
+    return f"<= {high:g}"
+
+
+def main():
+    values_path, target, label = sys.argv[1], sys.argv[2], sys.argv[3]
+    specs = limits(["signoff/escalo.limits.toml", "signoff/escalo.toml"])
+
+    # values by row and corner; a mismatch run gives one value a sample
+    values = collections.defaultdict(lambda: collections.defaultdict(list))
+    with open(values_path) as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            values[record["row"]][corner].append(float(record["value"]))
+
+    lines = [
+        "<!-- Written by doc/datasheet.py from the values of " + label + "; edit the generator, not this table. -->",
+        "",
+        "| row | about | limit | tt | slow_cold | fast_hot | unit |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for name, (low, high, unit, about, stretch) in specs.items():
+        cells = []
+        for corner in CORNERS:
+            found = values.get(name, {}).get(corner, [])
+            if not found:
+                cells.append("")
+            elif len(found) == 1:
+                cells.append(f"{found[0]:.4g}")
+            else:
+                cells.append(f"{min(found):.4g} to {max(found):.4g} ({len(found)} samples)")
+        if not any(cells):
+            cells = ["no value", "", ""]
+        kind = " (stretch)" if stretch else ""
+        lines.append(f"| {name}{kind} | {about} | {bound(low, high)} | " + " | ".join(cells) + f" | {unit} |")
+    with open(target, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"datasheet: wrote {target}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan.
+Each finding below gives the failing case, its severity, the fix taken in the design and the bench
+that covers it. Findings 1 to 9 come from the first review round. Findings 10 and 11 come from a
+second reading of the plan. Findings 12 and up were met while the first cut was simulated and are
+kept here because they change what a reader of the plan would expect.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - PMOS input pair on vcm at slow_cold (ss, 1.62 V, 0 C). A standard pfet_01v8 needs about
+       1 V of VSG at 0.9 uA, which puts its source above VDD.
+     - high
+     - The PMOS pair is pfet_01v8_lvt, and no PMOS gate sits on vcm. The PMOS mirror unit is
+       W = 2, L = 2, which runs near weak inversion and keeps the tail saturated with 0.15 V.
+     - stab prints ``headroom_mv`` (least VDS - VDSAT in the OTA) at every corner.
+   * - 2
+     - Loop-gain error. At A0 = 70 dB and beta = 0.0095 the high range loses 0.28 dB, and the
+       range step falls to 11.2 dB if A0 sags at fast_hot.
+     - medium
+     - Cascodes and both input pairs at L = 4. A0 is 85 dB at tt and 88 dB at slow_cold, but
+       76 to 77 dB at fast_hot with the outputs at vcm +- 50 mV. The project row
+       ``open_loop_gain`` (80 dB) stays pending at fast_hot with three recorded attempts.
+     - stab prints ``a0_db``; channel ``step_db``.
+   * - 3
+     - Gain window. A boost spread of 4 to 10 dB alone fills the 6 dB gain window, and the MIM
+       edge term moves a 100 fF Cfb against 10 pF by 0.21 dB.
+     - high
+     - Cgp is 0.51 of the varactor's oxide capacitance and vcm sits 0.22 to 0.25 V above the
+       varactor threshold. Cin and Cfb are built from one 100 fF unit. The boost is 5.6 to
+       6.3 dB over the corners.
+     - dtpa prints ``boost_db`` (project row ``dtpa_boost``, 5 to 8 dB); channel ``gain_hi_db``.
+   * - 4
+     - CPU time. The plan counted 342 ms of simulated time where the benches need about 730 ms.
+     - medium
+     - Mismatch rows run at tt only, offset uses 4 ms a step, cmrr fits 20 ms. The measured
+       cost is 27 CPU-s per simulated ms of the whole channel.
+     - ``doc/runtime.md``; ``.ci/run`` prints its wall time.
+   * - 5
+     - RD_A and BST_A fell on the same edge through separate buffers, so the un-boost could
+       reach the buffer.
+     - medium
+     - RD_A is 17..30 and RD_B is 1..14, one clock before each boost falls.
+     - The sequencer testbench checks every phase edge; channel gain rows.
+   * - 6
+     - Follower corner at 5 nA is 2.2 to 2.6 kHz, which leaves about 1 mV of 5 kHz ripple.
+     - low
+     - The sink is 32 copies of the bias unit in series, 3.15 to 3.26 nA over corners, for a
+       corner of 1.14 to 1.41 kHz.
+     - channel ``ripple_hi_mv`` and ``flat_*`` at every corner.
+   * - 7
+     - Reset release with the tone running. If the chopper keeps running during reset, the
+       summing node stores an input sample that drains only through the pseudo-resistor.
+     - high
+     - While RST is high the chopper is shut: all four input switches close, so both input
+       plates sit at the inputs' common mode with no differential charge. The chopper reopens
+       one clock after RST falls. A range change runs the same sequence for one chop period.
+     - powerup (``function_tt``), supply ramp and reset with the tone running.
+   * - 8
+     - Overload. A tracked level far above vcm boosts past 1.98 V. The OTA alone reached 1.5 V
+       in overload, and the varactor gate then 2.6 V.
+     - high
+     - Anti-parallel lvt diodes across the OTA outputs, and a CMFB whose two sense pairs share
+       one tail. In overload the shared tail follows the higher output and holds it within
+       50 mV of vcm, while the clamp lets the low side pull it down. The boosted gate peaks at
+       1.16 V.
+     - dtpa drives the OTA open loop into overload, tracks its highest output and prints
+       ``vmax_v`` at 1.98 V (row ``boost_limit``).
+   * - 9
+     - Low-range noise is near the limit, and the source resistors fold in as much again.
+     - low
+     - The noise bench uses a noiseless source and prints both ranges.
+     - noise prints ``vn_nv`` and ``vn_lo_nv`` at every corner.
+   * - 10
+     - Reset leaves the Cin input plates floating. At fast_hot the plates float to vcm during
+       reset, and at release the chopper steps them to VDD/2, which pushes both summing nodes
+       about 0.3 V up, out of the NMOS side's range, for the pseudo-resistor's time constant.
+     - high
+     - During reset the chopper is shut (all four switches on), not open, so the plates sit at
+       the inputs' common mode. This is the fix of finding 7. The same charging at power-up
+       kicks the summing nodes to about 1.2 V, so a weak switch (L = 20) also pulls each summing
+       node toward vcm during reset.
+     - startup (summing nodes within 2%), powerup at tt (row ``function_tt``) and at slow_cold
+       and fast_hot (project row ``function_powerup_corners``), offset under mismatch.
+   * - 11
+     - Ripple measured without mismatch. The channel bench has no OTA offset, which is the main
+       source of 5 kHz ripple, so ``ripple_hi_mv`` would read low.
+     - medium
+     - The offset bench also prints ``ripple_zero_mv``, the 5 kHz ripple of each zero-input
+       mismatch sample, held to 1 mV by the project row ``ripple_mismatch`` (a stretch row,
+       like the ripple row it backs).
+     - offset, 10 samples.
+   * - 12
+     - The summing nodes' DC is set by leakage. An NMOS reset switch on the summing node leaked
+       0.6 fA from its junction at tt, which the pseudo-resistor (140 TOhm) cannot carry, so
+       the operating point left the OTA's input range.
+     - high
+     - The reset switch is a PMOS in the pseudo-resistor's own n-well, where its junctions see
+       no bias.
+     - stab and startup operating points at every corner.
+   * - 13
+     - CMFB authority against mirror mismatch. With 0.2 uA of the 1.8 uA NMOS tail under CMFB
+       control, a mismatch sample whose fixed NMOS tail outweighed the PMOS tail held its common
+       mode 0.1 V low, with the tail in triode, and its outputs collapsed after reset.
+     - high
+     - 12 fixed units and 0.6 uA under CMFB control, moderate-inversion sense pairs, and 1 pF of
+       MIM on each output to keep the common-mode margin above 70 degrees.
+     - offset (10 mismatch samples), stab ``pm_cm_deg`` at every corner.

@@ -1,0 +1,1 @@
+"""Escalo measurements."""

@@ -1,0 +1,95 @@
+* Escalo input chopper and capacitor network
+
+* ten 100 fF units
+.subckt mim10 top bot
+* 6.92 um square with the kit's 0.15 um edge term gives 100 fF
+xu0 top bot sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xu1 top bot sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xu2 top bot sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xu3 top bot sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xu4 top bot sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xu5 top bot sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xu6 top bot sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xu7 top bot sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xu8 top bot sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xu9 top bot sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+.ends mim10
+
+* 10 pF input capacitor, 100 units
+.subckt mim100 top bot vss
+x0 top bot mim10
+x1 top bot mim10
+x2 top bot mim10
+x3 top bot mim10
+x4 top bot mim10
+x5 top bot mim10
+x6 top bot mim10
+x7 top bot mim10
+x8 top bot mim10
+x9 top bot mim10
+* metal3 bottom plate to substrate, about 4% of the MIM
+cbp bot vss 400f
+.ends mim100
+
+* transmission gate
+.subckt tgate a b on onb vdd vss
+* input sits at VDD/2, where both halves conduct; Ron Cin stays under 1 us at slow_cold
+xn a on b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp a onb b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends tgate
+
+* feedback network of one side
+.subckt feedback sn on rng rngb rstb vcm vdd vss
+* fixed 100 fF unit
+xcf sn on sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* three switched units, T switch: series to the output in the low range, shunt to vcm in the high range
+xcs1 sn tee sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcs2 sn tee sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcs3 sn tee sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* narrow switches, since their junctions sit across Cfb in the high range; L = 0.5 cuts their
+* off-state leakage at fast_hot
+xms tee rngb on vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmh tee rng vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pseudo-resistor, two diode-connected PMOS in anti-series
+* about 140 TOhm at tt and 1.2 TOhm at fast_hot, over the 50 GOhm that keeps droop under 2%
+xr1 sn mid mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr2 on mid mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reset switch across Cfb, a PMOS in the pseudo-resistor's own n-well
+* An NMOS here leaked 0.6 fA from its junction at tt, more than the pseudo-resistor can carry, and
+* pulled the summing node out of the OTA's input range. In this well the junctions see no bias.
+xmr sn rstb on mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak reset path from the summing node to vcm, in the same well
+* At power-up the input plates charge to the electrodes' level and kick the summing nodes to 1.2 V,
+* where one mismatch sample stayed with Cfb shorted alone. L = 20 makes this path 50 times weaker
+* than the Cfb short, so the reset still leaves the OTA's own offset across the summing nodes.
+xmv sn rstb vcm mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wire loads
+cw_tee tee vss 2f
+cw_mid mid vss 1f
+cbp_cf on vss 4f
+cbp_cs tee vss 12f
+.ends feedback
+
+.subckt front inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb vcm vdd vss
+* chopper
+* ph1 takes INP to the snp side; ph2 swaps; both close together while the chopper is shut
+x1p inp platep ph1 ph1b vdd vss tgate
+x1n inn platen ph1 ph1b vdd vss tgate
+x2p inp platen ph2 ph2b vdd vss tgate
+x2n inn platep ph2 ph2b vdd vss tgate
+
+* input capacitors
+* summing node on the top plate, away from the substrate
+xcinp snp platep vss mim100
+xcinn snn platen vss mim100
+
+* feedback: snp side drives onn, snn side drives onp
+xfbp snp onn rng rngb rstb vcm vdd vss feedback
+xfbn snn onp rng rngb rstb vcm vdd vss feedback
+
+* wire loads
+cw_platep platep vss 20f
+cw_platen platen vss 20f
+cw_snp snp vss 10f
+cw_snn snn vss 10f
+.ends front

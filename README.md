@@ -1,0 +1,84 @@
+# Escalo
+
+Escalo is one channel of a biopotential amplifier for a wearable ECG or EEG patch, on SKY130. The
+input is chopped at 5 kHz ahead of 10 pF MIM input capacitors, amplified by a current-reuse
+telescopic OTA with capacitive feedback inside the chopped domain, and brought back to baseband by a
+discrete-time parametric amplifier (DTPA). The DTPA's nfet_01v8 varactors track the OTA output,
+hold it and boost it as their channel empties, so the demodulator adds about 6 dB of gain and
+cancels the OTA's correlated low-frequency noise. A source follower with a first-order low-pass
+drives the 10 pF load. A SystemVerilog sequencer makes every phase from a 160 kHz clock. The
+channel runs from 1.62 to 1.98 V at 0 to 70 C and has two pin-selected gain ranges (40 dB and 28 dB
+of capacitive gain).
+
+```
+ INP -[chopper]-+- Cin 10p -+- snp -[OTA]- onp -+- DTPA A+ (tracks onp in PH1) -+
+ INN -[ PH1/2 ]-+- Cin 10p -+- snn -[   ]- onn -+- DTPA B+ (tracks onn in PH2) -+-[follower]- OUTP
+                 Cfb 100f or 400f (RANGE)       +- DTPA A- (tracks onn in PH1) -+
+                 pseudo-resistor, reset switch  +- DTPA B- (tracks onp in PH2) -+-[follower]- OUTN
+ CLK 160k -[seq.sv in d_cosim]-[sky130_fd_sc_hd drivers]- PH1 PH2 TRK BST RD RST RNG
+```
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet), simulated by the sign-off run
+of commit 64c7d9f on a clean clone (2026-12-23), and is the worst over the corners tt (1.8 V, 27 C),
+slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C) unless a row says otherwise. All
+corners of every row are in `doc/performance.md`, and the datasheet is `doc/datasheet.md`.
+
+| figure | limit | result | where |
+|---|---|---|---|
+| high-range gain, 1 mV at 100 Hz | 43 to 49 dB | 45.45 to 45.98 dB | slow_cold, fast_hot |
+| range step | 11.3 to 12.7 dB | 11.86 to 11.96 dB | fast_hot, slow_cold |
+| gain at 150 Hz minus 100 Hz, both ranges | within 3 dB | -0.07 dB at most | fast_hot |
+| input-referred noise at 100 Hz (estimate from .noise with folding) | 200 nV/rtHz | 126.7 nV/rtHz | slow_cold |
+| offset, 10 mismatch samples | 100 uV | 9.1 uV | tt |
+| supply power | 7 uW | 4.27 uW | tt |
+| phase margin, differential loop, both ranges | 55 deg | 91.0 deg | tt |
+| phase margin, CMFB loop | 55 deg | 70.1 deg | fast_hot |
+| demodulator node in overload, at 1.98 V | 1.98 V | 1.19 V | slow_cold |
+| SINAD from supply ramp and reset | 30 dB | 53.1 dB | slow_cold |
+| start-up settling | 1000 us | 458 us | every corner |
+| CMRR at 50 Hz, 5 mismatch samples (stretch) | 70 dB | 78.4 dB | tt |
+| 5 kHz ripple (stretch) | 1 mV | 0.007 mV | fast_hot |
+| 5 kHz ripple with zero input, 10 mismatch samples (stretch) | 1 mV | 3.36 mV, missed in 1 sample | tt |
+| OTA DC gain (project row) | 80 dB | 76.3 dB, missed | fast_hot |
+
+The sign-off verdict is SIGNOFF OPEN: the OTA's DC gain at fast_hot, the real-number model, the
+sequencer's OpenROAD flow and the drawn core are in `signoff/pending`. The noise figure is an
+estimate, because ngspice has no periodic noise analysis. The supply power leaves out the
+sequencer's flip-flops, which run in Icarus.
+
+## Getting started
+
+The machine needs ngspice 45, Icarus Verilog, GNU make, Python 3 with pip, the SKY130A PDK under
+`$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the
+specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in
+`signoff/pending` the verdict is SIGNOFF OPEN.
+
+Set up a fresh machine (Python packages, then the sequencer build):
+
+    make setup
+
+Run the main job, the whole channel at the typical corner, which writes its output plot to
+`doc/channel_tt.png`:
+
+    make channel
+
+Run the tests: the measurement tests in pytest, then `signoff run` on every configuration in
+`signoff/`. This is the command that CI runs.
+
+    make test
+
+scipy, named for the measurements, is not used, because numpy's least squares serves every fit.
+
+## Layout of the repository
+
+| path | content |
+|---|---|
+| `ip/` | one SPICE subcircuit a block: `front`, `ota`, `demod`, `buffer`, `drivers`, and the top level `escalo` |
+| `rtl/` | the sequencer (`seq.sv`), its d_cosim wrapper and its testbench |
+| `benches/` | ngspice decks and their post-processing, one a bench |
+| `escalo/` | measurement code: raw-file reader, sine fits, offset, settling and noise folding |
+| `tests/` | pytest tests of the measurement code; `tests/cases/` holds the decks they run, `tests/faults/` the planted faults |
+| `signoff/` | the configuration, the specification's limits and the pending list |
+| `doc/` | datasheet, design review, failure notes and run times |

@@ -1,0 +1,57 @@
+# Escalo datasheet
+
+Escalo is a chopper-stabilised, capacitively coupled biopotential amplifier channel on SKY130. Its
+demodulator is a discrete-time parametric amplifier: nfet_01v8 varactors track the OTA output,
+hold it and boost it, which adds about 6 dB of gain while demodulating. Every figure on this page
+comes from the schematic, simulated in ngspice with the kit's devices, junction areas and estimated
+wire loads. No layout is drawn yet.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | input | differential input, chopped ahead of 10 pF MIM capacitors, common mode near VDD/2 |
+| OUTP, OUTN | output | differential output, each side drives 10 pF |
+| IBIAS | bias | 100 nA drawn out of the pin by the bench, so it comes from VDD |
+| CLK | input | 160 kHz clock, divided by 32 into the 5 kHz chopper |
+| RST_N | input | active-low reset, synchronised on chip |
+| RANGE | input | 1 selects the high range (100 fF feedback), 0 the low range (400 fF) |
+
+## Operation
+
+After RST_N is released, the sequencer holds the channel in reset for two chop periods. During
+reset the feedback capacitors are shorted and all four chopper switches are closed, so the input
+capacitors charge to the inputs' common mode and store no differential sample. The chopper
+reconnects one clock after reset ends. A change of RANGE is applied at the start of a chop period
+and runs the same reset sequence for one chop period, and the output settles within 2 ms.
+
+| signal | bank A high for count | note |
+|---|---|---|
+| PH1 | 0..15 | PH2 is 16..31, with about 1 ns of dead time from the drivers |
+| TRK_A | 3..14 | starts 18.75 us after the chopper edge |
+| BST_A | 16..31 | varactor source and drain to VDD |
+| RD_A | 17..30 | opens one clock before the boost falls |
+
+Bank B is the same, shifted by 16 counts.
+
+## Performance
+
+The table below gives every row of the specification and of the project's own configuration at
+the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R and C) and fast_hot (ff,
+1.98 V, 70 C, low R and C). The noise row is an estimate from `.noise` of the tracking channel,
+folded by the track-and-hold transfer with the varactors' kT/C, because ngspice has no periodic
+noise analysis. Mismatch rows run ten (offset) or five (cmrr) fixed-seed samples at tt.
+
+The supply power covers the bias reference, the OTA, the followers and the switch drivers. The
+sequencer's flip-flops run in Icarus through d_cosim, so their own supply current is not in the
+figure.
+
+The table is written by `doc/datasheet.py` into `doc/performance.md`, from the values of the
+sign-off run of commit 64c7d9f on a clean clone (2026-12-23). In short, the high range gives
+45.45 to 45.98 dB and the low range 33.5 to 34.1 dB, with an 11.86 to 11.96 dB step, noise of
+113 to 127 nV/rtHz, offset under 10 uV and 4.27 uW at tt.
+
+## Output
+
+![High-range output for 1 mV at 100 Hz, tt](channel_tt.png)

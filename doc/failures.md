@@ -1,0 +1,121 @@
+# Design failures
+
+Each entry is a failure met while the first cut was simulated, with its cause and the fix. The
+bench or run that showed it is named.
+
+## Mirror ratios 35% off (OTA operating point, tt)
+The PMOS tail, drawn as one W = 18 device against a W = 1 reference, gave 1.16 uA instead of
+1.8 uA, and the NMOS tail gave 1.67 uA instead of 1.4 uA. The CMFB ran out of range and the outputs
+sat 0.2 V below vcm. Cause: the kit's models scale threshold with total width and finger count, so
+a wide device is not a multiple of a narrow one. Fix: every mirror multiple is a copy of its unit
+(kit device with `m=`), and the PMOS unit is W = 2, L = 2.
+
+## Kit model bins that fail (nfet_01v8)
+W = 0.42, L = 20 stops ngspice at ss with "Pclm is not positive", and a finger of W = 0.5 at
+L = 1 stops it at every corner with a negative Dsub. Cause: broken bins in the kit's models. Fix:
+the vcm replica is two W = 0.5, L = 12 devices in series, and no finger is under 1 um where a bin
+fails.
+
+## Summing nodes left the input range (stab, tt)
+With an NMOS reset switch across Cfb, the operating point put both summing nodes at 0.58 V and the
+outputs at 1.58 V. Cause: the switch's drain junction leaked 0.6 fA to the substrate, more than the
+pseudo-resistor (140 TOhm at tt, about 1e-17 A of leakage) can supply, so leakage and not the
+pseudo-resistor set the DC level. Fix: the reset switch is a pfet_01v8_lvt in the pseudo-resistor's
+own n-well, so no junction on the summing node is biased.
+
+## CMFB loop not measured (stab)
+The first common-mode loop gain read under 0.02 at every frequency. Cause: the CMFB sensed the OTA
+outputs on the driver side of the break, so the bench broke only the weak common-mode path through
+Cfb. Fix: the OTA has sense ports (sensep, sensen), joined to the outputs at the top level, so a
+bench can break the loop ahead of them.
+
+## Common-mode margin 34 to 39 degrees in the gap (stab)
+Between track windows the outputs carry only parasitics, and the common-mode crossover rose to
+2.8 MHz. Fix: the CMFB drove 4 rather than 8 units of the tail, and each output got 0.5 pF of MIM.
+The margin rose to 77 to 86 degrees. A later fix changed both (see "Common mode settled low with
+the tail in triode").
+
+## A0 of 62 to 73 dB (stab)
+Cause: L = 0.5 cascodes, and the PMOS cascode gate on vbn, which left the PMOS pair 0.12 V of VDS.
+Fix: cascodes and input pairs at L = 4, and the PMOS cascode gate on ycas, which gives the PMOS
+pair 0.25 V. A0 reaches 85 dB at tt and 88 dB at slow_cold but 76 to 77 dB at fast_hot with the
+outputs at vcm +- 50 mV. Attempts recorded: cascode L from 2 to 4 (73.5 to 73.3 dB at fast_hot,
+at that point limited by the PMOS pair), PMOS pair to W = 16, L = 4 (79.4 dB), NMOS pair to L = 4
+(77.4 dB, after the output clamp was added). The row stays pending.
+
+## Varactor gate at 2.6 V in overload (dtpa, all corners)
+Driven open loop into overload, the OTA's high output reached 1.5 V, and the boosted gate 2.6 V
+against the 1.98 V limit. An nfet clamp across the outputs alone brought it only to 1.36 V. Cause:
+the CMFB's two sense pairs each saturated, one fully on and one fully off, which reads as a
+balanced common mode, so nothing held the outputs near vcm. Fix: the two sense pairs share one
+tail, which in weak inversion follows the higher output, and lvt diodes across the outputs let the
+NMOS side pull the high output down. The high output now stays within 50 mV of vcm in overload,
+and the boosted gate peaks at 1.16 V.
+
+## Noise estimate of 250 nV/rtHz (noise, tt)
+Cause: flicker noise of the NMOS input pair (64 um2 each) was 65% of the OTA's output noise at
+5 kHz, so the flicker corner lay above the chopping frequency. Fix: NMOS pair of 256 um2 and PMOS
+pair of 128 um2 each. The first estimate also applied the track-and-hold transfer at the chopping
+rate with the tracking duty and then added 3 dB for two banks. The buffer sees only held values,
+and the two banks are read in turn, so the transfer is taken at twice the chopping rate with zero
+tracking duty.
+
+## Supply power read as 47 uW (channel post-processing)
+Cause: a plain mean of the supply-current samples. The transient crowds its points around the
+switching spikes, so they were weighted far above their share of time. Fix: `sine.time_mean`
+integrates the record over time. The supply draws 2.38 uA (4.3 uW) at tt.
+
+## d_cosim could not find the sequencer under signoff
+The sequencer's path was given relative to a working folder set by `cd $PWD`, but `PWD` is not set
+in the sign-off runs. Fix: each bench links build/rtl/seq_cosim.vvp into its own run folder with
+`shell ln -sf` before the first analysis.
+
+## Second analysis ran without the sequencer (channel, every corner)
+The channel deck first ran four transients in one ngspice run, with `reset` between them. From the
+second on, d_cosim printed "mismatched XSPICE/co-simulator input counts: 3/0" and every phase sat
+at zero. Cause: d_cosim cannot load the Icarus sequencer a second time in one ngspice process. Fix:
+each bench is one transient. The channel runs its four cases as segments of one record, with the
+range change in the middle, and the offset bench steps its DC input within one record.
+
+## "Time reversal" errors from the Icarus shim (offset, cmrr, some mismatch samples)
+Three of ten offset samples and two of five cmrr samples printed "Error: time reversal ... in
+Icarus Shim VPI!" and were void. Cause: ngspice retracts a rejected timestep by up to 0.4 ns after
+the sequencer has advanced to it, and the shim reports any retraction over one tick, which was the
+1 ps precision. Fix: the sequencer is compiled with a 1 ns precision. Its outputs move only on
+clock edges 6.25 us apart.
+
+## Output transient in the first fit window (channel, fast_hot)
+At fast_hot the high range gave 16.6 dB of SINAD and 0.9 mV of ripple. Cause: the bench started
+from an operating point in which the demodulator's read nodes float, and ngspice put them near
+1.7 V. The followers' 3 nA sinks then slewed the outputs down for about 2 ms, into the first fit
+window. Fix: the transient benches start from a 10 us supply ramp with every node at zero, as the
+chip does at power-up.
+
+## OTA held at a 1.2 V common mode after power-up (offset, mismatch sample 10)
+One mismatch sample gave 131 uV of offset, because its gain had fallen to 34.6 dB and both outputs
+sat at 1.6 V. Cause: during the supply ramp the input plates charge to the electrodes' 0.9 V and
+kick the summing nodes to about 1.2 V. The reset shorted each Cfb, so the OTA in unity feedback had
+to pull its own input common mode down, and in this sample it stayed at 1.2 V. Attempts: a reset
+switch from each summing node to vcm of W = 1, L = 0.35 cleared the state but dragged vcm 0.1 V
+low, because the OTA's common-mode imbalance took more than the 100 nA replica, and it zeroed the
+summing nodes' differential, so at release the OTA's offset reached the output times 101 (45 mV).
+Tripling the replica current held vcm but kept the second fault. Fix: the path to vcm is a
+pfet_01v8_lvt of W = 0.42, L = 20, fifty times weaker than the Cfb short. It pulls a node at 1.2 V
+down, leaves vcm alone and leaves the OTA's offset across the summing nodes.
+
+## Common mode settled low with the tail in triode (offset, mismatch sample 6)
+A later sample's outputs fell to 0 V after reset. During reset its OTA held the summing nodes at
+0.6 V, 0.1 V under vcm, with the fixed NMOS tail in triode, and at release the outputs collapsed.
+Cause: the CMFB controlled only 0.2 uA of the 1.8 uA NMOS tail (11%), while the chain of mirrors
+from IBIAS to the PMOS and NMOS tails (single-unit references, and multiples that share one mismatch
+draw) can be off by about that much in one sigma. Fix: 12 fixed units and 0.6 uA under CMFB control.
+With that share the common-mode margin fell to 49 degrees at fast_hot, so the sense pairs are now
+W = 0.5, L = 12 (moderate inversion, lower gm per amp) and each output carries 1 pF of MIM. The
+margin is 70 to 78 degrees.
+
+## Inverted CMFB no longer caught (planted fault, stab)
+After the CMFB took a third of the tail, the planted fault (CMFB sense inverted) latched the OTA's
+operating point, with 405 mV of negative headroom, and the margin measured about that latched
+point read 99 degrees. Cause: the bench judged a small-signal loop without checking that the loop
+held its operating point. Fix: stab reports no common-mode margin where the output common mode sits
+more than 50 mV from vcm. The clean circuit still reads 70 to 78 degrees, and the fault reads 0.
