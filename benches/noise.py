@@ -42,6 +42,7 @@ vph2b ph2b 0 {vdd}
 vrng rng 0 {rng}
 vrngb rngb 0 {rngb}
 vrstb rstb 0 {vdd}
+vpullb pullb 0 {vdd}
 vtrka trka 0 {vdd}
 vtrkab trkab 0 0
 vtrkb trkb 0 0
@@ -53,7 +54,7 @@ vrdbb rdbb 0 {vdd}
 vbsta bsta 0 0
 vbstb bstb 0 0
 
-xfront inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb vcm vdd 0 front
+xfront inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb pullb vcm vdd 0 front
 xota snp snn onp onn onp onn vcm vbn ibias vdd 0 ota
 xdemod onp onn dp dn trka trkab trkb trkbb rda rdab rdb rdbb bsta bstb vdd 0 demod
 

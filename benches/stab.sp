@@ -18,6 +18,7 @@ vph2b ph2b 0 {vdd}
 vrng rng 0 {vdd}
 vrngb rngb 0 0
 vrstb rstb 0 {vdd}
+vpullb pullb 0 {vdd}
 vtrka trka 0 {vdd}
 vtrkab trkab 0 0
 vtrkb trkb 0 0
@@ -30,7 +31,7 @@ vbsta bsta 0 0
 vbstb bstb 0 0
 
 * channel front with the loop broken at the OTA outputs
-xfront inp inn snp snn lp ln ph1 ph1b ph2 ph2b rng rngb rstb vcm vdd 0 front
+xfront inp inn snp snn lp ln ph1 ph1b ph2 ph2b rng rngb rstb pullb vcm vdd 0 front
 xota snp snn op on lp ln vcm vbn ibias vdd 0 ota
 vip lp op dc 0 ac 0
 vin ln on dc 0 ac 0

@@ -4,8 +4,12 @@ Design review
 The plan was reviewed before design work by readers who had only the specification and the plan.
 Each finding below gives the failing case, its severity, the fix taken in the design and the bench
 that covers it. Findings 1 to 9 come from the first review round. Findings 10 and 11 come from a
-second reading of the plan. Findings 12 and up were met while the first cut was simulated and are
-kept here because they change what a reader of the plan would expect.
+second reading of the plan. Findings 12 to 14 were met while the first cut was simulated and are
+kept here because they change what a reader of the plan would expect. The reset sequence then gained
+a phase (finding 14), so the revised plan was read again by one reader who had only the
+specification and the revised plan, which gave findings 15 to 19. That reader worked by hand and
+with small decks of single devices and simplified stages, and did not simulate the whole OTA or
+channel.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +119,64 @@ kept here because they change what a reader of the plan would expect.
      - 12 fixed units and 0.6 uA under CMFB control, moderate-inversion sense pairs, and 1 pF of
        MIM on each output to keep the common-mode margin above 70 degrees.
      - offset (10 mismatch samples), stab ``pm_cm_deg`` at every corner.
+   * - 14
+     - Common-mode step stored at reset release. The weak pull from each summing node to vcm
+       stayed on for the whole reset, and its current loaded vcm and the OTA outputs. At release
+       the output common mode stepped by up to 35 mV, which the OTA's mismatch turned into 5.4 mV
+       of differential output in the chopped domain, and 3.36 mV of 5 kHz ripple in one of ten
+       mismatch samples.
+     - medium
+     - The pull has its own phase (PULL), on only in the first chop period of a power-on reset,
+       so the Cfb short alone settles the OTA for the last period. The step at release is under
+       0.3 mV, and the worst zero-input ripple of ten samples is 0.68 mV (offset at tt, ten
+       samples, run with ``signoff sim`` on 2026-12-23).
+     - offset (project row ``ripple_mismatch``); the sequencer testbench checks the PULL width.
+   * - 15
+     - The pull may not break the power-up latch. In a reduced stage without cascodes or CMFB, a
+       node held high by the PMOS tail sits at 1.1 to 1.65 V against the two L = 20 pull devices,
+       and drags vcm up by 0.2 to 0.5 V.
+     - high
+     - No change. In the whole channel the pull brings every run out of the high common mode:
+       without it one of ten mismatch samples at tt stayed at 1.24 V. With it, ten samples at tt
+       of the final netlist, the same ten samples of a trial netlist whose pull was driven from
+       the bench, three samples at fast_hot and three at slow_cold, and the nominal channel at
+       every corner all start normally. The mismatch samples give 48.2 to 52.3 dB of SINAD at
+       fast_hot and 39.4 to 43.1 dB at slow_cold. The reduced stage leaves out the CMFB, which adds up to
+       0.6 uA of NMOS tail current when the outputs are high.
+     - offset (ten samples), startup and powerup at every corner (rows ``startup``,
+       ``function_tt``, ``function_powerup_corners``); powerup with three mismatch samples at
+       fast_hot and at slow_cold, run once outside CI.
+   * - 16
+     - The pull's gate kicks the pseudo-resistor's floating well. Its 70 fF gate lifts the well
+       by about 0.45 V as PULLB rises, and the charge bleeds into the summing nodes through the
+       pseudo-resistor for tens of milliseconds. A 5% side-to-side difference would leave about
+       6 mV of differential output in the chopped domain.
+     - medium
+     - Fixed. The pull device sits in its own n-well on vcm, so its gate charge goes to vcm
+       while the Cfb short still holds, and only the pseudo-resistor and the Cfb short remain in
+       the floating well.
+     - offset (ten samples, ``ripple_mismatch``).
+   * - 17
+     - The CMFB's sense pairs share one tail, so the loop follows the higher output rather than
+       the mean. The output common mode falls by 17 mV at +-50 mV per side and by 59 mV at
+       +-100 mV.
+     - low
+     - No change. The shared tail is what holds the overload level under the boost limit
+       (finding 8), and the error is common to both outputs. At the high range's 1 mV input the
+       OTA swings +-50 mV per side, and the gain, flatness and SINAD rows include the effect.
+     - channel (``gain_hi_db``, ``sinad_hi_db``), dtpa (``vmax_v``).
+   * - 18
+     - PMOS tail headroom at slow_cold is 0.15 to 0.18 V, and the cmrr bench's 100 mV common mode
+       reaches the summing nodes almost whole, so the tail may leave saturation at each peak.
+       The cmrr row runs at tt only.
+     - medium
+     - No change. cmrr at slow_cold with two mismatch samples, run once outside CI, gives 83.0
+       and 93.6 dB against the 70 dB stretch row.
+     - cmrr at tt in CI (five samples); cmrr at slow_cold, two samples, run with ``signoff sim``
+       on 2026-12-23.
+   * - 19
+     - A0 is 76 dB at fast_hot, under the plan's own 80 dB.
+     - low
+     - Already known. At 76 dB the high range loses 0.14 dB, inside the gain window. The project
+       row ``open_loop_gain`` stays in the pending list with three recorded attempts.
+     - stab ``a0_db`` at every corner.

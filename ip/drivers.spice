@@ -1,8 +1,8 @@
 * Switch drivers
 
 .subckt drivers clk rst_n range clk_i rst_n_i range_i
-+ d_chop d_shut d_trka d_trkb d_bsta d_bstb d_rda d_rdb d_rst d_rng
-+ ph1 ph1b ph2 ph2b trka trkab trkb trkbb bsta bstb rda rdab rdb rdbb rst rstb rng rngb
++ d_chop d_shut d_trka d_trkb d_bsta d_bstb d_rda d_rdb d_rst d_rng d_pull
++ ph1 ph1b ph2 ph2b trka trkab trkb trkbb bsta bstb rda rdab rdb rdbb rst rstb rng rngb pullb
 + vdd vss
 
 * pin input buffers
@@ -52,6 +52,7 @@ xrst_inv d_rst vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
 xrst_out rstb vss vss vdd vdd rst sky130_fd_sc_hd__inv_1
 xrng_inv d_rng vss vss vdd vdd rngb sky130_fd_sc_hd__inv_1
 xrng_out rngb vss vss vdd vdd rng sky130_fd_sc_hd__inv_1
+xpull_inv d_pull vss vss vdd vdd pullb sky130_fd_sc_hd__inv_1
 
 * boost lines, 3 pF each, buf_2 keeps the rise near 25 ns at tt where buf_1 takes 60 ns
 xbsta_buf d_bsta vss vss vdd vdd bsta sky130_fd_sc_hd__buf_2

@@ -3,8 +3,8 @@
 .subckt escalo vdd vss inp inn outp outn ibias clk rst_n range
 
 * pins, sequencer bits and switch drivers
-xdrivers clk rst_n range clk_i rst_n_i range_i d_chop d_shut d_trka d_trkb d_bsta d_bstb d_rda d_rdb d_rst d_rng
-+ ph1 ph1b ph2 ph2b trka trkab trkb trkbb bsta bstb rda rdab rdb rdbb rst rstb rng rngb vdd vss drivers
+xdrivers clk rst_n range clk_i rst_n_i range_i d_chop d_shut d_trka d_trkb d_bsta d_bstb d_rda d_rdb d_rst d_rng d_pull
++ ph1 ph1b ph2 ph2b trka trkab trkb trkbb bsta bstb rda rdab rdb rdbb rst rstb rng rngb pullb vdd vss drivers
 
 * sequencer in Icarus through d_cosim
 * The parser lowercases the vvp path, so the model gives a bare name and each bench links
@@ -20,14 +20,14 @@ aseq_in [clk_i rst_n_i range_i] [seq_clk seq_rst_n seq_range] seq_adc
 
 * sequencer; d_cosim maps the first node of a list to the top bit of the vector
 aseq [seq_range seq_rst_n seq_clk]
-+ [seq_rng seq_rst seq_rdb seq_rda seq_bstb seq_bsta seq_trkb seq_trka seq_shut seq_chop] seq_logic
++ [seq_pull seq_rng seq_rst seq_rdb seq_rda seq_bstb seq_bsta seq_trkb seq_trka seq_shut seq_chop] seq_logic
 
 * logic to drivers
-aseq_out [seq_chop seq_shut seq_trka seq_trkb seq_bsta seq_bstb seq_rda seq_rdb seq_rst seq_rng]
-+ [d_chop d_shut d_trka d_trkb d_bsta d_bstb d_rda d_rdb d_rst d_rng] seq_dac
+aseq_out [seq_chop seq_shut seq_trka seq_trkb seq_bsta seq_bstb seq_rda seq_rdb seq_rst seq_rng seq_pull]
++ [d_chop d_shut d_trka d_trkb d_bsta d_bstb d_rda d_rdb d_rst d_rng d_pull] seq_dac
 
 * analog path
-xfront inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb vcm vdd vss front
+xfront inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb pullb vcm vdd vss front
 xota snp snn onp onn onp onn vcm vbn ibias vdd vss ota
 xdemod onp onn dp dn trka trkab trkb trkbb rda rdab rdb rdbb bsta bstb vdd vss demod
 xbufp dp outp vbn vdd vss buffer

@@ -39,7 +39,7 @@ xp a onb b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.5
 .ends tgate
 
 * feedback network of one side
-.subckt feedback sn on rng rngb rstb vcm vdd vss
+.subckt feedback sn on rng rngb rstb pullb vcm vdd vss
 * fixed 100 fF unit
 xcf sn on sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * three switched units, T switch: series to the output in the low range, shunt to vcm in the high range
@@ -58,11 +58,13 @@ xr2 on mid mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 * An NMOS here leaked 0.6 fA from its junction at tt, more than the pseudo-resistor can carry, and
 * pulled the summing node out of the OTA's input range. In this well the junctions see no bias.
 xmr sn rstb on mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* weak reset path from the summing node to vcm, in the same well
+* weak pull from the summing node to vcm, for the first reset period only
 * At power-up the input plates charge to the electrodes' level and kick the summing nodes to 1.2 V,
 * where one mismatch sample stayed with Cfb shorted alone. L = 20 makes this path 50 times weaker
 * than the Cfb short, so the reset still leaves the OTA's own offset across the summing nodes.
-xmv sn rstb vcm mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Its current loads vcm and the OTA outputs, so it opens a chop period before the Cfb short.
+* Its own n-well sits on vcm: its 70 fF gate would kick the floating well by 0.45 V as it opens.
+xmv sn pullb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * wire loads
 cw_tee tee vss 2f
 cw_mid mid vss 1f
@@ -70,7 +72,7 @@ cbp_cf on vss 4f
 cbp_cs tee vss 12f
 .ends feedback
 
-.subckt front inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb vcm vdd vss
+.subckt front inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb pullb vcm vdd vss
 * chopper
 * ph1 takes INP to the snp side; ph2 swaps; both close together while the chopper is shut
 x1p inp platep ph1 ph1b vdd vss tgate
@@ -84,8 +86,8 @@ xcinp snp platep vss mim100
 xcinn snn platen vss mim100
 
 * feedback: snp side drives onn, snn side drives onp
-xfbp snp onn rng rngb rstb vcm vdd vss feedback
-xfbn snn onp rng rngb rstb vcm vdd vss feedback
+xfbp snp onn rng rngb rstb pullb vcm vdd vss feedback
+xfbn snn onp rng rngb rstb pullb vcm vdd vss feedback
 
 * wire loads
 cw_platep platep vss 20f

@@ -6,7 +6,7 @@ module seq (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       range_in,
-  output logic [9:0] phase
+  output logic [10:0] phase
 );
 
   logic [1:0] reset_sync;
@@ -20,9 +20,9 @@ module seq (
   logic       range_change;
   logic       rst_next;
 
-  logic chop, shut, trka, trkb, bsta, bstb, rda, rdb, rst, rng;
+  logic chop, shut, trka, trkb, bsta, bstb, rda, rdb, rst, rng, pull;
 
-  assign phase = {rng, rst, rdb, rda, bstb, bsta, trkb, trka, shut, chop};
+  assign phase = {pull, rng, rst, rdb, rda, bstb, bsta, trkb, trka, shut, chop};
 
   // synchronise reset release
   always_ff @(posedge clk or negedge rst_n)
@@ -74,6 +74,7 @@ module seq (
       rdb          <= 1'b0;
       rst          <= 1'b1;
       rng          <= 1'b1;
+      pull         <= 1'b1;
     end else begin
       count        <= count_next;
       periods_left <= periods_next;
@@ -86,6 +87,9 @@ module seq (
       rda          <= (count_next >= 5'd17) && (count_next <= 5'd30);
       rdb          <= (count_next >= 5'd1)  && (count_next <= 5'd14);
       rst          <= rst_next;
+      // The summing nodes are pulled to vcm in the first period of a power-on reset only.
+      // The Cfb short alone then settles the OTA, so no common-mode step is stored at release.
+      pull         <= (periods_next == 2'd2);
       if (wrap)
         rng <= range_sync[1];
     end

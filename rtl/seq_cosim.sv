@@ -6,7 +6,7 @@
 
 module seq_cosim (
   input  wire [2:0] pins,
-  output wire [9:0] phase
+  output wire [10:0] phase
 );
 
   // pins = {range_in, rst_n, clk}

@@ -5,13 +5,13 @@
 module tb_seq;
 
   localparam real PERIOD = 6250.0;
-  localparam logic [9:0] RESET_PHASE = 10'b11_0000_0011;
+  localparam logic [10:0] RESET_PHASE = 11'b111_0000_0011;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       range_in = 1'b1;
   logic       clock_on = 1'b0;
-  logic [9:0] phase;
+  logic [10:0] phase;
 
   integer errors = 0;
   integer unknowns = 0;
@@ -35,13 +35,14 @@ module tb_seq;
   logic       model_shut = 1'b1;
   logic       model_rng = 1'b1;
   logic       model_held = 1'b1;
+  logic       model_pull = 1'b1;
 
   function automatic logic in_window(input integer c, input integer first, input integer last);
     return (c >= first) && (c <= last);
   endfunction
 
-  function automatic logic [9:0] expected_phase();
-    logic [9:0] bits;
+  function automatic logic [10:0] expected_phase();
+    logic [10:0] bits;
     if (model_held)
       return RESET_PHASE;
     bits[0] = in_window(model_c, 0, 15);
@@ -54,6 +55,7 @@ module tb_seq;
     bits[7] = in_window(model_c, 1, 14);
     bits[8] = model_rst;
     bits[9] = model_rng;
+    bits[10] = model_pull;
     return bits;
   endfunction
 
@@ -67,6 +69,7 @@ module tb_seq;
       model_rst     = 1'b1;
       model_shut    = 1'b1;
       model_rng     = 1'b1;
+      model_pull    = 1'b1;
     end else if (model_release < 2) begin
       model_release = model_release + 1;
     end else begin
@@ -86,12 +89,13 @@ module tb_seq;
       end
       model_rst  = (model_periods > 0);
       model_shut = model_rst || was_rst;
+      model_pull = (model_periods == 2);
     end
   end
 
   // compare once per clock, mid cycle
   task automatic compare(input string where);
-    logic [9:0] want;
+    logic [10:0] want;
     checks = checks + 1;
     want = expected_phase();
     if (^phase === 1'bx) begin
@@ -154,6 +158,15 @@ module tb_seq;
     expect_equal({what, " shut clocks"}, shut_width, shut_want);
   endtask
 
+  // measure the summing-node pull in clocks from reset release
+  task automatic measure_pull(input string what, input integer pull_want);
+    integer start;
+    start = edge_count;
+    @(negedge phase[10]);
+    #1;
+    expect_equal({what, " pull clocks"}, edge_count - start, pull_want);
+  endtask
+
   task automatic report(input string step);
     $display("%s done at %0t: %0d checks, %0d errors, %0d unknowns",
              step, $time, checks, errors, unknowns);
@@ -177,6 +190,7 @@ module tb_seq;
     rst_n = 1'b1;
     fork
       measure_reset("power-up", 1'b0, 66, 67);
+      measure_pull("power-up", 34);
       run_edges(6 * 32);
     join
     report("power-up");
@@ -235,6 +249,7 @@ module tb_seq;
     rst_n = 1'b1;
     fork
       measure_reset("restart", 1'b0, 66, 67);
+      measure_pull("restart", 34);
       run_edges(5 * 32);
     join
     if (phase[9] !== 1'b0) begin

@@ -22,9 +22,13 @@ wire loads. No layout is drawn yet.
 
 After RST_N is released, the sequencer holds the channel in reset for two chop periods. During
 reset the feedback capacitors are shorted and all four chopper switches are closed, so the input
-capacitors charge to the inputs' common mode and store no differential sample. The chopper
-reconnects one clock after reset ends. A change of RANGE is applied at the start of a chop period
-and runs the same reset sequence for one chop period, and the output settles within 2 ms.
+capacitors charge to the inputs' common mode and store no differential sample. In the first of the
+two periods a weak switch also pulls each summing node toward vcm (PULL), which brings the OTA out
+of the high common mode that the supply ramp can leave. The pull opens one period before the reset,
+so the OTA settles with its feedback capacitors shorted alone and no common-mode step is stored.
+The chopper reconnects one clock after reset ends. A change of RANGE is applied at the start of a
+chop period and runs the reset for one chop period without the pull, and the output settles within
+2 ms.
 
 | signal | bank A high for count | note |
 |---|---|---|
@@ -32,6 +36,8 @@ and runs the same reset sequence for one chop period, and the output settles wit
 | TRK_A | 3..14 | starts 18.75 us after the chopper edge |
 | BST_A | 16..31 | varactor source and drain to VDD |
 | RD_A | 17..30 | opens one clock before the boost falls |
+| RST | from reset to the second count 0 after RST_N rises | 66 clocks from RST_N, both banks |
+| PULL | from reset to the first count 0 after RST_N rises | 34 clocks from RST_N, power-on reset only |
 
 Bank B is the same, shifted by 16 counts.
 

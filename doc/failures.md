@@ -119,3 +119,16 @@ operating point, with 405 mV of negative headroom, and the margin measured about
 point read 99 degrees. Cause: the bench judged a small-signal loop without checking that the loop
 held its operating point. Fix: stab reports no common-mode margin where the output common mode sits
 more than 50 mV from vcm. The clean circuit still reads 70 to 78 degrees, and the fault reads 0.
+
+## 5 kHz ripple of 3.4 mV with zero input (offset, one mismatch sample)
+One of ten mismatch samples gave 3.36 mV of ripple against the ripple limit of 1 mV, while its OTA
+offset was only 0.5 mV. Cause: the weak pull from each summing node to vcm stayed on for the whole
+reset, and its current loaded vcm (the CMFB's reference) and the OTA outputs. When the reset opened,
+the output common mode stepped by up to 35 mV, and the OTA's mismatch turned the step into 5.4 mV
+of differential output in the chopped domain, which the demodulator turns into ripple. A run
+without the pull stepped by under 0.6 mV but left one sample latched at a 1.24 V common mode.
+Fix: the pull is a phase of its own (PULL), on only in the first chop period of a power-on reset,
+so the Cfb short alone settles the OTA for the last period. The pull's own n-well sits on vcm,
+because its 70 fF gate would otherwise kick the pseudo-resistor's floating well by about 0.45 V as
+it opens. The release step is now under 0.3 mV, and the worst ripple of the ten samples is 0.68 mV
+(offset at tt, ten samples, run with `signoff sim` on 2026-12-23).
