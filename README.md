@@ -21,26 +21,26 @@ of capacitive gain).
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), simulated by the sign-off run
-of commit 64c7d9f on a clean clone (2026-12-23), and is the worst over the corners tt (1.8 V, 27 C),
+of commit b67bf42 on a clean clone (2026-12-23), and is the worst over the corners tt (1.8 V, 27 C),
 slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C) unless a row says otherwise. All
 corners of every row are in `doc/performance.md`, and the datasheet is `doc/datasheet.md`.
 
 | figure | limit | result | where |
 |---|---|---|---|
-| high-range gain, 1 mV at 100 Hz | 43 to 49 dB | 45.45 to 45.98 dB | slow_cold, fast_hot |
-| range step | 11.3 to 12.7 dB | 11.86 to 11.96 dB | fast_hot, slow_cold |
+| high-range gain, 1 mV at 100 Hz | 43 to 49 dB | 45.44 to 45.96 dB | slow_cold, fast_hot |
+| range step | 11.3 to 12.7 dB | 11.85 to 11.95 dB | fast_hot, slow_cold |
 | gain at 150 Hz minus 100 Hz, both ranges | within 3 dB | -0.07 dB at most | fast_hot |
 | input-referred noise at 100 Hz (estimate from .noise with folding) | 200 nV/rtHz | 126.7 nV/rtHz | slow_cold |
-| offset, 10 mismatch samples | 100 uV | 9.1 uV | tt |
+| offset, 10 mismatch samples | 100 uV | 10.1 uV | tt |
 | supply power | 7 uW | 4.27 uW | tt |
 | phase margin, differential loop, both ranges | 55 deg | 91.0 deg | tt |
-| phase margin, CMFB loop | 55 deg | 70.1 deg | fast_hot |
+| phase margin, CMFB loop | 55 deg | 70.0 deg | fast_hot |
 | demodulator node in overload, at 1.98 V | 1.98 V | 1.19 V | slow_cold |
-| SINAD from supply ramp and reset | 30 dB | 53.1 dB | slow_cold |
-| start-up settling | 1000 us | 458 us | every corner |
-| CMRR at 50 Hz, 5 mismatch samples (stretch) | 70 dB | 78.4 dB | tt |
+| SINAD from supply ramp and reset | 30 dB | 53.15 dB | slow_cold |
+| start-up settling | 1000 us | 366 us | tt, slow_cold |
+| CMRR at 50 Hz, 5 mismatch samples (stretch) | 70 dB | 90.7 dB | tt |
 | 5 kHz ripple (stretch) | 1 mV | 0.007 mV | fast_hot |
-| 5 kHz ripple with zero input, 10 mismatch samples (stretch) | 1 mV | 3.36 mV, missed in 1 sample | tt |
+| 5 kHz ripple with zero input, 10 mismatch samples (stretch) | 1 mV | 0.68 mV | tt |
 | OTA DC gain (project row) | 80 dB | 76.3 dB, missed | fast_hot |
 
 The sign-off verdict is SIGNOFF OPEN: the OTA's DC gain at fast_hot, the real-number model, the

@@ -54,9 +54,10 @@ sequencer's flip-flops run in Icarus through d_cosim, so their own supply curren
 figure.
 
 The table is written by `doc/datasheet.py` into `doc/performance.md`, from the values of the
-sign-off run of commit 64c7d9f on a clean clone (2026-12-23). In short, the high range gives
-45.45 to 45.98 dB and the low range 33.5 to 34.1 dB, with an 11.86 to 11.96 dB step, noise of
-113 to 127 nV/rtHz, offset under 10 uV and 4.27 uW at tt.
+sign-off run of commit b67bf42 on a clean clone (2026-12-23). In short, the high range gives
+45.44 to 45.96 dB and the low range 33.5 to 34.1 dB, with an 11.85 to 11.95 dB step, noise of
+113 to 127 nV/rtHz, offset of 10.1 uV at most, 0.68 mV of zero-input ripple at most under
+mismatch and 4.27 uW at tt.
 
 ## Output
 
