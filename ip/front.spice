@@ -63,7 +63,7 @@ xmr sn rstb on mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=
 * where one mismatch sample stayed with Cfb shorted alone. L = 20 makes this path 50 times weaker
 * than the Cfb short, so the reset still leaves the OTA's own offset across the summing nodes.
 * Its current loads vcm and the OTA outputs, so it opens a chop period before the Cfb short.
-* Its own n-well sits on vcm: its 70 fF gate would kick the floating well by 0.45 V as it opens.
+* Its n-well is tied to vcm, because its 70 fF gate would kick the floating well by 0.45 V as it opens.
 xmv sn pullb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * wire loads
 cw_tee tee vss 2f

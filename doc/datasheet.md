@@ -24,8 +24,8 @@ After RST_N is released, the sequencer holds the channel in reset for two chop p
 reset the feedback capacitors are shorted and all four chopper switches are closed, so the input
 capacitors charge to the inputs' common mode and store no differential sample. In the first of the
 two periods a weak switch also pulls each summing node toward vcm (PULL), which brings the OTA out
-of the high common mode that the supply ramp can leave. The pull opens one period before the reset,
-so the OTA settles with its feedback capacitors shorted alone and no common-mode step is stored.
+of the high common mode that the supply ramp can leave. The pull opens one period before the reset
+ends, so the OTA settles with its feedback capacitors shorted alone and no common-mode step is stored.
 The chopper reconnects one clock after reset ends. A change of RANGE is applied at the start of a
 chop period and runs the reset for one chop period without the pull, and the output settles within
 2 ms.
@@ -36,10 +36,14 @@ chop period and runs the reset for one chop period without the pull, and the out
 | TRK_A | 3..14 | starts 18.75 us after the chopper edge |
 | BST_A | 16..31 | varactor source and drain to VDD |
 | RD_A | 17..30 | opens one clock before the boost falls |
-| RST | from reset to the second count 0 after RST_N rises | 66 clocks from RST_N, both banks |
-| PULL | from reset to the first count 0 after RST_N rises | 34 clocks from RST_N, power-on reset only |
 
-Bank B is the same, shifted by 16 counts.
+Bank B is the same, shifted by 16 counts. The reset signals are counted in clocks from the rise of
+RST_N, including its two-flop synchroniser.
+
+| signal | high for | note |
+|---|---|---|
+| RST | 66 clocks | feedback capacitors shorted, chopper shut until one clock later |
+| PULL | 34 clocks | power-on reset only, not a range change |
 
 ## Performance
 
