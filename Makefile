@@ -4,11 +4,12 @@ BUILD    := build
 IVERILOG := iverilog -g2012 -Wall
 VVP      := vvp -n
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 # d_cosim with simulation="ivlng" loads ivlng.so and ivlng.vpi from the
 # ngspice library folder (/usr/local/lib/ngspice here), so decks need no path.
 
-.PHONY: setup rtl seq test check channel clean
+.PHONY: setup rtl seq layout views test check channel crossings clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -28,8 +29,17 @@ $(BUILD)/rtl/tb_seq.vvp: rtl/tb_seq.sv rtl/seq.sv | $(BUILD)/rtl
 $(BUILD)/rtl:
 	mkdir -p $@
 
+# the drawn core, OTA and demodulator
+layout:
+	mkdir -p $(BUILD)/gds
+	$(KLAYOUT_PYTHON) layout/core.py $(BUILD)/gds
+
+# pictures of the drawn cells for the datasheet
+views: layout
+	$(KLAYOUT_PYTHON) doc/plot_layout.py $(BUILD)/gds doc
+
 # measurement tests, then every configuration through signoff
-test: rtl
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -43,6 +53,13 @@ test: rtl
 channel: rtl
 	signoff sim signoff/escalo.toml channel --corner tt
 	$(PYTHON) doc/plot_channel.py build/signoff/escalo.sim.channel/spec/channel/tt doc/channel_tt.png
+
+# each block's shortest bench where the corners cross, outside CI
+CROSSINGS := slow_cold_high_supply,fast_hot_low_supply,slow_low_rc,fast_high_rc
+crossings: rtl layout
+	signoff sim crossings/crossings.toml stab dtpa noise startup powerup \
+	  --corner $(CROSSINGS) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
+	$(PYTHON) doc/crossings.py $(BUILD)/crossings doc/crossings.md
 
 clean:
 	rm -rf $(BUILD)

@@ -4,7 +4,7 @@ Escalo channel gain, flatness, SINAD, ripple and power
 * One transient holds four segments, because d_cosim cannot load the sequencer a second time
 * in one ngspice run: high range at 100 Hz and 150 Hz, then RANGE falls and the low range
 * runs at 100 Hz and 150 Hz. Each tone starts at zero phase on its segment's edge.
-.param t150hi=12m thi=20.6667m t150lo=32.6667m
+.param t150hi=11m thi=18.6667m t150lo=30.6667m
 
 * supply and bias current drawn out of IBIAS
 * 10 us supply ramp from zero, so no node starts where a floating operating point left it
@@ -30,12 +30,18 @@ cloadn outn 0 10p
 
 .save v(inp) v(inn) v(outp) v(outn) i(vdd)
 
+* step control
+* KLU, and a charge floor of 0.1 fC in the step control, because the driver cells' femtofarad nodes
+* otherwise reject about one step in five at every clock edge. At tt neither moves a figure by a
+* tenth of its margin (doc/runtime.md).
+.options klu chgtol=1e-13
+
 .control
 set num_threads=1
 
 * d_cosim loads the sequencer from the working folder
 shell ln -sf "$ROOT/build/rtl/seq_cosim.vvp" seq_cosim.vvp
-tran 1u 41.5m uic
+tran 1u 38.5m uic
 write channel.raw v(inp) v(inn) v(outp) v(outn) i(vdd)
 .endc
 .end

@@ -8,12 +8,14 @@ from escalo import rawfile, sine  # noqa: E402
 
 FCHOP = 5e3
 
-# segment: tone (Hz) and the start of its fit, 2 ms after the segment's edge (s)
+# segment: tone (Hz) and the start of its fit (s)
+# A fit starts 1 ms after its segment's edge, and 2 ms after the range change. Against fits that
+# start 2 ms after every edge, no gain moved by more than 0.002 dB at tt.
 SEGMENTS = {
-    "hi100": (100.0, 2e-3),
-    "hi150": (150.0, 14e-3),
-    "lo100": (100.0, 22.6667e-3),
-    "lo150": (150.0, 34.6667e-3),
+    "hi100": (100.0, 1e-3),
+    "hi150": (150.0, 12e-3),
+    "lo100": (100.0, 20.6667e-3),
+    "lo150": (150.0, 31.6667e-3),
 }
 
 

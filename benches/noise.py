@@ -17,8 +17,8 @@ FSIG = 100.0
 HOLD_RATE = 2 * FCHOP
 OUTPUT_DUTY = 0.0
 
-# varactor in strong inversion, its Cgp and the level-shift MIM, at tt
-TRACK_CAP = 2.3e-12
+# held node's capacitance is read at this frequency, far above the 1 GOhm feed's corner
+CAP_FREQ = 100e3
 
 DECK = """Escalo tracking-channel noise, range {range_name}
 .include {header}
@@ -68,6 +68,72 @@ write {raw} onoise_spectrum inoise_spectrum
 """
 
 
+CAP_DECK = """Escalo held-node capacitance while tracking
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {vdd}
+ibias ibias 0 100n
+
+* OTA for vcm only, tracked level fed through 1 GOhm
+xota vcm vcm o1 o2 o1 o2 vcm vbn ibias vdd 0 ota
+rfeedp vcm onp 1g
+rfeedn vcm onn 1g
+
+* bank A tracking, bank B holding, boost lines low
+vtrka trka 0 {vdd}
+vtrkab trkab 0 0
+vtrkb trkb 0 0
+vtrkbb trkbb 0 {vdd}
+vrda rda 0 0
+vrdab rdab 0 {vdd}
+vrdb rdb 0 0
+vrdbb rdbb 0 {vdd}
+vbsta bsta 0 0
+vbstb bstb 0 0
+xdemod onp onn dp dn trka trkab trkb trkbb rda rdab rdb rdbb bsta bstb vdd 0 demod
+iprobe 0 xdemod.held_ap dc 0 ac 1
+
+.control
+set num_threads=1
+ac lin 1 {freq} {freq}
+let cap = imag(1/v(xdemod.held_ap))/(2*pi*{freq})
+print cap
+.endc
+.end
+"""
+
+
+def ngspice(deck, folder, what):
+    """Run one deck in batch mode; refuse a run that did not finish cleanly."""
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(deck[:-3] + ".log", "w") as handle:
+        handle.write(log)
+    # ngspice can exit 0 after an error, so its log is read as well
+    errors = [line for line in log.splitlines() if line.lstrip().startswith("Error")]
+    if result.returncode != 0 or errors:
+        raise SystemExit(f"noise: ngspice failed on {what}: {errors[:1]}")
+    return log
+
+
+def track_cap(folder, env):
+    """Capacitance of one held node while it tracks, from this corner's own netlist."""
+    deck = os.path.join(folder, "track_cap.sp")
+    with open(deck, "w") as handle:
+        handle.write(CAP_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                                     vdd=float(env["SIGNOFF_VDD"]), freq=CAP_FREQ))
+    print("noise: ngspice on the held node's capacitance")
+    log = ngspice(deck, folder, "the held node's capacitance")
+    values = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith("cap =")]
+    if len(values) != 1:
+        raise SystemExit("noise: the held node's capacitance was not printed")
+    cap = float(values[0])
+    if not 0.5e-12 < cap < 10e-12:
+        raise SystemExit(f"noise: held node's capacitance {cap} F is out of range")
+    return cap
+
+
 def run_range(name, rng, folder, env):
     vdd = float(env["SIGNOFF_VDD"])
     raw = os.path.join(folder, f"noise_{name}.raw")
@@ -78,13 +144,9 @@ def run_range(name, rng, folder, env):
 
     # run ngspice and refuse a run that did not finish
     print(f"noise: ngspice on the {name} range")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f"noise_{name}.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    # ngspice can exit 0 after an error, so its log is read as well
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lstrip().startswith("Error")]
-    if result.returncode != 0 or errors or not os.path.exists(raw):
-        raise SystemExit(f"noise: ngspice failed on the {name} range: {errors[:1]}")
+    ngspice(deck, folder, f"the {name} range")
+    if not os.path.exists(raw):
+        raise SystemExit(f"noise: ngspice wrote no raw file for the {name} range")
     return rawfile.read(raw)
 
 
@@ -114,10 +176,13 @@ def main():
     folder = env.get("SIGNOFF_DIR", ".")
     temp_c = float(env["SIGNOFF_TEMP"])
 
+    cap = track_cap(folder, env)
+    print(f"noise: held node {1e12 * cap:.3f} pF while tracking")
+
     densities = {}
     for name, rng in (("high", 1), ("low", 0)):
         plot = run_range(name, rng, folder, env)
-        density, gain, bandwidth = estimate(plot, temp_c, TRACK_CAP)
+        density, gain, bandwidth = estimate(plot, temp_c, cap)
         densities[name] = density
         print(f"noise: {name} range, gain {20 * np.log10(gain):.2f} dB at 5 kHz, "
               f"noise bandwidth {bandwidth / 1e3:.1f} kHz, {1e9 * density:.1f} nV/rtHz")

@@ -1,8 +1,9 @@
 Escalo input offset and zero-input ripple
 .include ip/escalo.spice
 
-* One transient steps the DC input from zero to +0.5 mV and -0.5 mV, 4 ms each, because d_cosim
-* cannot load the sequencer a second time in one ngspice run.
+* One transient steps the DC input from zero to +0.5 mV and -0.5 mV, because d_cosim cannot load
+* the sequencer a second time in one ngspice run. The zero step lasts 2.5 ms, which holds the
+* power-up and reset, and the others 2 ms each.
 
 * 10 us supply ramp from zero, so no node starts where a floating operating point left it
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -10,7 +11,7 @@ ibias ibias 0 100n
 
 * differential DC input through 10 kOhm per side
 vmid mid 0 {vdd/2}
-vstep step 0 pwl(0 0 4m 0 4.001m 0.5m 8m 0.5m 8.001m -0.5m)
+vstep step 0 pwl(0 0 2.5m 0 2.501m 0.5m 4.5m 0.5m 4.501m -0.5m)
 einp inps mid step 0 0.5
 einn inns mid step 0 -0.5
 rinp inps inp 10k
@@ -26,12 +27,18 @@ cloadn outn 0 10p
 
 .save v(outp) v(outn)
 
+* step control
+* KLU, and a charge floor of 0.1 fC in the step control, because the driver cells' femtofarad nodes
+* otherwise reject about one step in five at every clock edge. At tt neither moves a figure by a
+* tenth of its margin (doc/runtime.md).
+.options klu chgtol=1e-13
+
 .control
 set num_threads=1
 
 * d_cosim loads the sequencer from the working folder
 shell ln -sf "$ROOT/build/rtl/seq_cosim.vvp" seq_cosim.vvp
-tran 1u 12m uic
+tran 1u 6.5m uic
 write offset.raw v(outp) v(outn)
 .endc
 .end

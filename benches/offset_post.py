@@ -8,9 +8,10 @@ from escalo import offset, rawfile, sine  # noqa: E402
 
 FCHOP = 5e3
 
-# each step's mean is taken over its last 2 ms, ten whole chop periods
-STEPS = {"zero": 2e-3, "pos": 6e-3, "neg": 10e-3}
-WINDOW = 2e-3
+# each step's mean is taken over its last 1 ms, five whole chop periods, 1 ms after the step
+# Two samples at tt moved by under 0.01 uV against a 2 ms window 2 ms after the step.
+STEPS = {"zero": 1.5e-3, "pos": 3.5e-3, "neg": 5.5e-3}
+WINDOW = 1e-3
 
 
 def main():
@@ -27,8 +28,8 @@ def main():
     print(f"offset: signed offset {vos:.3f} uV")
     print(f"vos_uv = {abs(vos):.4g}")
 
-    # 5 kHz ripple with zero input; the 500 Hz tone only sets a window of whole periods
-    ripple = sine.ripple_peak(t, vout, 500.0, FCHOP, STEPS["zero"], 1)
+    # 5 kHz ripple with zero input; the 1 kHz tone only sets a window of whole periods
+    ripple = sine.ripple_peak(t, vout, 1 / WINDOW, FCHOP, STEPS["zero"], 1)
     print(f"ripple_zero_mv = {1e3 * ripple:.4g}")
 
 

@@ -22,6 +22,12 @@ cloadn outn 0 10p
 
 .save v(inp) v(inn) v(outp) v(outn)
 
+* step control
+* KLU, and a charge floor of 0.1 fC in the step control, because the driver cells' femtofarad nodes
+* otherwise reject about one step in five at every clock edge. At tt neither moves a figure by a
+* tenth of its margin (doc/runtime.md).
+.options klu chgtol=1e-13
+
 .control
 set num_threads=1
 

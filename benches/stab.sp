@@ -45,6 +45,32 @@ xbufn dn outn vbn vdd 0 buffer
 cloadp outp 0 10p
 cloadn outn 0 10p
 
+* headroom replicas
+* The extracted OTA renames and splits its devices, so no device of it can be probed. Each replica
+* is one finger of a stacked device, with every terminal copied from the OTA's node voltages, so
+* its VDSAT is the schematic device's at this corner and operating point.
+ehpt_d hpt_d 0 xota.sp 0 1
+xhpt hpt_d ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2
+ehp_s hp_s 0 xota.sp 0 1
+ehp1_d hp1_d 0 xota.xp1 0 1
+ehp2_d hp2_d 0 xota.xp2 0 1
+xhp1 hp1_d snp hp_s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+xhp2 hp2_d snn hp_s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+ehpc_g hpc_g 0 xota.ycas 0 1
+ehpc1_d hpc1_d 0 on 0 1
+ehpc2_d hpc2_d 0 op 0 1
+xhpc1 hpc1_d hpc_g hp1_d vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+xhpc2 hpc2_d hpc_g hp2_d vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+ehn_s hn_s 0 xota.sn 0 1
+ehn1_d hn1_d 0 xota.xn1 0 1
+ehn2_d hn2_d 0 xota.xn2 0 1
+xhn1 hn1_d snp hn_s 0 sky130_fd_pr__nfet_01v8 w=4 l=4
+xhn2 hn2_d snn hn_s 0 sky130_fd_pr__nfet_01v8 w=4 l=4
+ehnc_g hnc_g 0 xota.vbcn 0 1
+xhnc1 hpc1_d hnc_g hn1_d 0 sky130_fd_pr__nfet_01v8 w=4 l=4
+xhnc2 hpc2_d hnc_g hn2_d 0 sky130_fd_pr__nfet_01v8 w=4 l=4
+xhnt hn_s vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4
+
 .control
 set num_threads=1
 * worst figures, kept in variables because vectors vanish with their plots
@@ -91,18 +117,18 @@ while ir < 2
       let mov = -ov
       alter vin dc = $&mov
 
-      * headroom of the OTA at this operating point
+      * headroom of the OTA at this operating point, from the replicas
       op
-      let h1 = abs(@m.xota.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
-      let h2 = abs(@m.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-      let h3 = abs(@m.xota.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-      let h4 = abs(@m.xota.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-      let h5 = abs(@m.xota.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-      let h6 = @m.xota.xmn1.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
-      let h7 = @m.xota.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
-      let h8 = @m.xota.xmnc1.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xmnc1.msky130_fd_pr__nfet_01v8[vdsat]
-      let h9 = @m.xota.xmnc2.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xmnc2.msky130_fd_pr__nfet_01v8[vdsat]
-      let h10 = @m.xota.xmnt1.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xmnt1.msky130_fd_pr__nfet_01v8[vdsat]
+      let h1 = abs(@m.xhpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xhpt.msky130_fd_pr__pfet_01v8[vdsat])
+      let h2 = abs(@m.xhp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      let h3 = abs(@m.xhp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      let h4 = abs(@m.xhpc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      let h5 = abs(@m.xhpc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xhpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      let h6 = @m.xhn1.msky130_fd_pr__nfet_01v8[vds] - @m.xhn1.msky130_fd_pr__nfet_01v8[vdsat]
+      let h7 = @m.xhn2.msky130_fd_pr__nfet_01v8[vds] - @m.xhn2.msky130_fd_pr__nfet_01v8[vdsat]
+      let h8 = @m.xhnc1.msky130_fd_pr__nfet_01v8[vds] - @m.xhnc1.msky130_fd_pr__nfet_01v8[vdsat]
+      let h9 = @m.xhnc2.msky130_fd_pr__nfet_01v8[vds] - @m.xhnc2.msky130_fd_pr__nfet_01v8[vdsat]
+      let h10 = @m.xhnt.msky130_fd_pr__nfet_01v8[vds] - @m.xhnt.msky130_fd_pr__nfet_01v8[vdsat]
       let hv = vector(10)
       let hv[0] = h1
       let hv[1] = h2

@@ -20,6 +20,12 @@ cloadn outn 0 10p
 
 .save v(xdut.onp) v(xdut.onn) v(xdut.snp) v(xdut.snn) v(xdut.vbn) v(xdut.vcm) i(vdd)
 
+* step control
+* KLU, and a charge floor of 0.1 fC in the step control, because the driver cells' femtofarad nodes
+* otherwise reject about one step in five at every clock edge. At tt neither moves a figure by a
+* tenth of its margin (doc/runtime.md).
+.options klu chgtol=1e-13
+
 .control
 set num_threads=1
 

@@ -1,6 +1,7 @@
 """Write the performance table of doc/datasheet.md from a sign-off run's values."""
 import collections
 import csv
+import os
 import sys
 import tomllib
 
@@ -27,21 +28,31 @@ def bound(low, high):
 
 
 def main():
-    values_path, target, label = sys.argv[1], sys.argv[2], sys.argv[3]
-    specs = limits(["signoff/escalo.limits.toml", "signoff/escalo.toml"])
+    target, label, sources = sys.argv[1], sys.argv[2], sys.argv[3:]
+    if not sources:
+        raise SystemExit("datasheet: give CONFIG:VALUES pairs, escalo's first")
 
-    # values by row and corner; a mismatch run gives one value a sample
+    # rows of every configuration, and their values by corner; a mismatch run gives one a sample
+    specs = {}
     values = collections.defaultdict(lambda: collections.defaultdict(list))
-    with open(values_path) as handle:
-        for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
-            values[record["row"]][corner].append(float(record["value"]))
+    netlists = collections.defaultdict(set)
+    for source in sources:
+        config, values_path = source.split(":")
+        name = os.path.basename(config).removesuffix(".toml")
+        prefix = "" if name == "escalo" else name + "."
+        paths = (["signoff/escalo.limits.toml"] if name == "escalo" else []) + [config]
+        specs.update({prefix + row: spec for row, spec in limits(paths).items()})
+        with open(values_path) as handle:
+            for record in csv.DictReader(handle):
+                corner = record["where"].split()[0]
+                values[prefix + record["row"]][corner].append(float(record["value"]))
+                netlists[prefix + record["row"]].add(record["netlist"])
 
     lines = [
         "<!-- Written by doc/datasheet.py from the values of " + label + "; edit the generator, not this table. -->",
         "",
-        "| row | about | limit | tt | slow_cold | fast_hot | unit |",
-        "|---|---|---|---|---|---|---|",
+        "| row | about | limit | tt | slow_cold | fast_hot | unit | netlist (signoff's label) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for name, (low, high, unit, about, stretch) in specs.items():
         cells = []
@@ -56,7 +67,9 @@ def main():
         if not any(cells):
             cells = ["no value", "", ""]
         kind = " (stretch)" if stretch else ""
-        lines.append(f"| {name}{kind} | {about} | {bound(low, high)} | " + " | ".join(cells) + f" | {unit} |")
+        netlist = ", ".join(sorted(netlists.get(name, []))) or "not built"
+        lines.append(f"| {name}{kind} | {about} | {bound(low, high)} | " + " | ".join(cells)
+                     + f" | {unit} | {netlist} |")
     with open(target, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"datasheet: wrote {target}")

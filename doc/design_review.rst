@@ -9,7 +9,10 @@ kept here because they change what a reader of the plan would expect. The reset 
 a phase (finding 14), so the revised plan was read again by one reader who had only the
 specification and the revised plan, which gave findings 15 to 19. That reader worked by hand and
 with small decks of single devices and simplified stages, and did not simulate the whole OTA or
-channel.
+channel. Findings 20 to 23 come from one more reading, of the plan's sections on the drawn core,
+the model, the logic flow, CPU time and planted faults, by a reader who had the specification, the
+plan, the built netlists and the sign-off manual. Finding 24 was met in mismatch runs of the
+powerup bench outside CI, while the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +183,58 @@ channel.
      - Already known. At 76 dB the high range loses 0.14 dB, inside the gain window. The project
        row ``open_loop_gain`` stays in the pending list with three recorded attempts.
      - stab ``a0_db`` at every corner.
+   * - 20
+     - A circuit fault in a drawn block goes unseen. Once the OTA has a layout, every bench
+       simulates the extraction of its GDS, which a patch of ``ip/ota.spice`` alone leaves
+       unchanged, so the inverted CMFB would still read a healthy ``pm_cm``. The varactor fault
+       has the same trap unless its entry rebuilds the layout.
+     - high
+     - Fixed. The CMFB fault patches both ``ip/ota.spice`` and ``layout/core.py`` and rebuilds the
+       layout (``build = "make layout"``), so LVS still matches and the extraction carries the
+       slip. The varactor fault patches ``layout/core.py`` alone and rebuilds it too.
+     - The faults of the sign-off run: ``cmfb_polarity`` fails ``pm_cm``,
+       ``varactor_bank_swap`` fails the demodulator's LVS.
+   * - 21
+     - Device probes in a bench of the drawn core. The stab bench read its headroom from
+       ``@m.xota.xmp1...`` and other devices, which the extraction renames and splits per finger,
+       so ngspice would stop and void ``pm_hi``, ``pm_lo``, ``pm_cm`` and both A0 rows.
+     - high
+     - Fixed. No bench that holds a drawn block probes a device. The stab bench copies the OTA's
+       inner node voltages onto one-finger replicas of the stacked devices, outside the OTA, and
+       reads VDS - VDSAT there.
+     - stab at every corner on the extracted core (``headroom_mv``).
+   * - 22
+     - CI time. Magic extracts a device per finger and per copy, about 1.4 times the schematic's
+       instances, and a channel run of 41.5 ms would take 1,570 to 1,740 s. Today's 11,500 CPU-s of
+       benches would take about 96 minutes on a machine with 2 cores, against the 120 minutes
+       that a CI run may take.
+     - high
+     - CI is budgeted by its total CPU time, at most 9,000 CPU-s for ``make test``. The benches
+       are made cheaper without weakening any condition, and each change is shown at tt to move
+       no figure by more than a tenth of its margin.
+     - ``.ci/run`` prints the CPU total beside its wall time; ``doc/runtime.md``.
+   * - 23
+     - The drawn blocks' own configurations could not hold their rows with the block alone. The
+       demodulator's boost needs the OTA for vcm and the followers as its load, and an OTA deck
+       with capacitors only leaves its inputs without a DC level, so the margin would be read with
+       the NMOS pair off.
+     - medium
+     - Fixed. The demodulator's deck includes the schematic OTA and followers as plain netlists.
+       The OTA's deck ties each input to vcm through two diode-connected PMOS in anti-series, as
+       the pseudo-resistors do, and reads no margin unless the output common mode sits within
+       50 mV of vcm.
+     - ``signoff/ota.toml`` (``pm_cm_ota``) and ``signoff/demod.toml`` (``boost``) at every
+       corner, with DRC and LVS.
+   * - 24
+     - 5 kHz ripple that grows with the signal under mismatch. At slow_cold, three mismatch
+       samples of the powerup bench give 39.3 to 43.0 dB of SINAD, with 1.2 to 2.0 mV of 5 kHz at
+       the output for a 1 mV tone. The CMFB's shared tail lowers the output common mode with the
+       magnitude of the chopped signal, mismatch turns part of it into a differential error with
+       the same sign in both chopper phases, and the demodulator moves that error to 5 kHz.
+     - medium
+     - No change in this round. The function row holds with 9 dB to spare, and the shared tail
+       holds the overload level under the boost limit (entry 8). A sense stage that follows the
+       mean of the outputs and still limits overload is the remedy. The stretch ripple row is
+       missed in these samples; no CI bench applies a tone under mismatch except cmrr.
+     - powerup with three mismatch samples at slow_cold, run once outside CI with ``signoff sim``
+       (``doc/failures.md``).

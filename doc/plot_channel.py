@@ -17,7 +17,7 @@ def main():
     plot = rawfile.read(os.path.join(run_dir, "channel.raw"))
 
     # the high-range 100 Hz segment
-    keep = plot.scale <= 12e-3
+    keep = plot.scale <= 11e-3
     t = plot.scale[keep] * 1e3
 
     # input and output, differential
@@ -27,7 +27,7 @@ def main():
     axes[1].plot(t, 1e3 * (plot["v(outp)"] - plot["v(outn)"])[keep], linewidth=0.8)
     axes[1].set_ylabel("output (mV)")
     axes[1].set_xlabel("time (ms)")
-    axes[0].set_title("High range, 1 mV at 100 Hz, tt (schematic)")
+    axes[0].set_title("High range, 1 mV at 100 Hz, tt (extracted core)")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
     print(f"plot: wrote {target}")

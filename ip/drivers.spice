@@ -54,7 +54,8 @@ xrng_inv d_rng vss vss vdd vdd rngb sky130_fd_sc_hd__inv_1
 xrng_out rngb vss vss vdd vdd rng sky130_fd_sc_hd__inv_1
 xpull_inv d_pull vss vss vdd vdd pullb sky130_fd_sc_hd__inv_1
 
-* boost lines, 3 pF each, buf_2 keeps the rise near 25 ns at tt where buf_1 takes 60 ns
+* boost lines, about 3 pF each
+* buf_2 rises in 6.4 ns (10 to 90%) at tt, where buf_1 takes 16 ns
 xbsta_buf d_bsta vss vss vdd vdd bsta sky130_fd_sc_hd__buf_2
 xbstb_buf d_bstb vss vss vdd vdd bstb sky130_fd_sc_hd__buf_2
 

@@ -16,7 +16,10 @@ xmnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 xmpy vbcn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * same current density as the cascodes (0.9 uA in W = 4, L = 4)
 xmncb vbcn vbcn ycas vss sky130_fd_pr__nfet_01v8 w=0.45 l=4 ad=0.13 as=0.13 pd=1.48 ps=1.48
-xmny ycas ycas vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* two instances of W = 4 as drawn, because the kit's nf = 2 form of W = 8, L = 1 gives a wrong
+* current (1e35 A at VGS = VDS = 0.1 V at tt), with which the OTA finds no operating point
+xmny_1 ycas ycas vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmny_2 ycas ycas vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * common-mode level
 * diode replica of the varactor, 0.2 to 0.3 V over threshold, so the varactors track in strong inversion
@@ -34,17 +37,70 @@ xmpt sp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 * lvt: a standard pfet_01v8 would need its source above VDD at slow_cold
 * body on VDD, whose body effect keeps VSG at 0.44 V or more at fast_hot for the cascode's headroom
 * 128 um2 each keeps its flicker noise under the thermal floor at 5 kHz
-xmp1 xp1 snp sp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=4.64 as=5.8 pd=36.6 ps=45.8
-xmp2 xp2 snn sp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=8 ad=4.64 as=5.8 pd=36.6 ps=45.8
+* one instance per drawn finger (8 of W = 4 each), placed ABBA over two rows, so each draws its own mismatch
+xmp1_1 xp1 snp sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp1_2 xp1 snp sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp1_3 xp1 snp sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp1_4 xp1 snp sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp1_5 xp1 snp sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp1_6 xp1 snp sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp1_7 xp1 snp sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp1_8 xp1 snp sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp2_1 xp2 snn sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp2_2 xp2 snn sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp2_3 xp2 snn sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp2_4 xp2 snn sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp2_5 xp2 snn sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp2_6 xp2 snn sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp2_7 xp2 snn sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
+xmp2_8 xp2 snn sp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.725 pd=4.575 ps=5.725
 * L = 4 on both cascodes for A0 (85 dB at tt, 76 dB at fast_hot)
-xmpc1 onn ycas xp1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
-xmpc2 onp ycas xp2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5
+* one instance per drawn finger (4 of W = 4 each)
+xmpc1_1 onn ycas xp1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.87 pd=4.575 ps=6.875
+xmpc1_2 onn ycas xp1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.87 pd=4.575 ps=6.875
+xmpc1_3 onn ycas xp1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.87 pd=4.575 ps=6.875
+xmpc1_4 onn ycas xp1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.87 pd=4.575 ps=6.875
+xmpc2_1 onp ycas xp2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.87 pd=4.575 ps=6.875
+xmpc2_2 onp ycas xp2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.87 pd=4.575 ps=6.875
+xmpc2_3 onp ycas xp2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.87 pd=4.575 ps=6.875
+xmpc2_4 onp ycas xp2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=0.87 pd=4.575 ps=6.875
 
 * NMOS input pair and cascodes
 * weak inversion for gm per amp; the substrate's body effect raises VGS to keep the cascode saturated
 * 256 um2 each, because at 64 um2 its flicker noise was 65% of the output noise at 5 kHz
-xmn1 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=16 ad=9.28 as=10.4 pd=73.2 ps=82.3
-xmn2 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=16 ad=9.28 as=10.4 pd=73.2 ps=82.3
+* one instance per drawn finger (16 of W = 4 each), placed ABBA over two rows, so each draws its own mismatch
+xmn1_1 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_2 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_3 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_4 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_5 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_6 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_7 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_8 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_9 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_10 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_11 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_12 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_13 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_14 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_15 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn1_16 xn1 snp sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_1 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_2 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_3 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_4 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_5 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_6 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_7 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_8 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_9 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_10 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_11 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_12 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_13 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_14 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_15 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
+xmn2_16 xn2 snn sn vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=0.58 as=0.65 pd=4.575 ps=5.14
 xmnc1 onn vbcn xn1 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnc2 onp vbcn xn2 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -81,25 +137,9 @@ xmcl1 onp onp onn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xmcl2 onn onn onp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output load for the gap between track windows
-* 1 pF holds the common-mode crossover under 0.5 MHz when no varactor is attached
-xcop onp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcon onn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-* wire loads
-cw_sp sp vss 8f
-cw_sn sn vss 8f
-cw_xp1 xp1 vss 3f
-cw_xp2 xp2 vss 3f
-cw_xn1 xn1 vss 3f
-cw_xn2 xn2 vss 3f
-cw_onp onp vss 10f
-cw_onn onn vss 10f
-cw_snp snp vss 5f
-cw_snn snn vss 5f
-cw_cs cs vss 3f
-cw_cr cr vss 3f
-cw_vcmfb vcmfb vss 3f
-cw_vbn vbn vss 10f
-cw_vbcn vbcn vss 5f
+* 1.4 pF holds the common-mode margin over 55 degrees at fast_hot when no varactor is attached.
+* 1 pF gave 53 degrees once the drawn CMFB nodes (cs, cr, vcmfb) carried about 60 fF each.
+xcop onp vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
+xcon onn vss sky130_fd_pr__cap_mim_m3_1 w=26.3 l=26.3
 
 .ends ota

@@ -51,8 +51,8 @@ sequencer's flip-flops, which run in Icarus.
 ## Getting started
 
 The machine needs ngspice 45, Icarus Verilog, GNU make, Python 3 with pip, the SKY130A PDK under
-`$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the
-specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in
+`$PDK_ROOT`, Magic and netgen, a Python with the klayout module (`$PYTHON_EXE`), and the sign-off
+command `signoff`, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in
 `signoff/pending` the verdict is SIGNOFF OPEN.
 
 Set up a fresh machine (Python packages, then the sequencer build):
@@ -64,10 +64,21 @@ Run the main job, the whole channel at the typical corner, which writes its outp
 
     make channel
 
+Draw the core (the OTA and the demodulator) into `build/gds/`, and picture both cells in `doc/`:
+
+    make layout
+    make views
+
 Run the tests: the measurement tests in pytest, then `signoff run` on every configuration in
-`signoff/`. This is the command that CI runs.
+`signoff/`. This is the command that CI runs, and `.ci/run` prints its CPU time beside its wall
+time.
 
     make test
+
+Run each block's shortest bench at the corner crossings outside CI, which rewrites
+`doc/crossings.md`:
+
+    make crossings
 
 scipy, named for the measurements, is not used, because numpy's least squares serves every fit.
 
@@ -76,9 +87,11 @@ scipy, named for the measurements, is not used, because numpy's least squares se
 | path | content |
 |---|---|
 | `ip/` | one SPICE subcircuit a block: `front`, `ota`, `demod`, `buffer`, `drivers`, and the top level `escalo` |
+| `layout/` | `core.py`, the klayout.db script that draws the OTA and the demodulator |
 | `rtl/` | the sequencer (`seq.sv`), its d_cosim wrapper and its testbench |
 | `benches/` | ngspice decks and their post-processing, one a bench |
 | `escalo/` | measurement code: raw-file reader, sine fits, offset, settling and noise folding |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds the decks they run, `tests/faults/` the planted faults |
-| `signoff/` | the configuration, the specification's limits and the pending list |
+| `signoff/` | the channel's configuration with the specification's limits, the drawn blocks' own configurations (`ota`, `demod`) and the pending list |
+| `crossings/` | the configuration of the corner crossings, run outside CI |
 | `doc/` | datasheet, design review, failure notes and run times |

@@ -65,4 +65,20 @@ mismatch and 4.27 uW at tt.
 
 ## Output
 
-![High-range output for 1 mV at 100 Hz, tt](channel_tt.png)
+![High-range output for 1 mV at 100 Hz, tt, extracted core](channel_tt.png)
+
+## Layout of the core
+
+The OTA and the demodulator are drawn by `layout/core.py` (`make layout`) and simulated from
+Magic's extraction, capacitance only, in every bench of the channel. The other blocks are still
+schematics. Both cells are DRC clean in the kit's KLayout deck and in Magic, and match their
+schematics in netgen.
+
+| cell | size | content |
+|---|---|---|
+| ota | 104.5 x 110.8 um | both input pairs in common centroid (ABBA, two rows crossed, a dummy at each row end), the PMOS tail copies above and below the PMOS pair, the NMOS tail copies around the NMOS pair, the bias and CMFB devices in their own ring under the three MIMs |
+| demod | 76.6 x 67.7 um | the 16 varactor fingers in a 4 x 4 common centroid of the four units under the four Cgp MIMs, the level-shift MIMs beside them, the 16 switches in one band facing the OTA outputs |
+
+![OTA](layout_ota.png)
+
+![Demodulator](layout_demod.png)

@@ -132,3 +132,61 @@ so the Cfb short alone settles the OTA for the last period. The pull's own n-wel
 because its 70 fF gate would otherwise kick the pseudo-resistor's floating well by about 0.45 V as
 it opens. The release step is now under 0.3 mV, and the worst ripple of the ten samples is 0.68 mV
 (offset at tt, ten samples, run with `signoff sim` on 2026-12-23).
+
+## Boost 0.5 dB low after extraction (demodulator's boost bench)
+The first extraction of the drawn demodulator gave 5.41 dB of boost at tt and 5.12 dB at slow_cold,
+against 5.93 and 5.56 dB on the schematic, which left 0.12 dB to the 5 dB limit. Cause: the
+extraction adds 70 to 77 fF from each held node to vss, mostly from the held tracks that run
+under the vss plate of the Cgp capacitors, where the schematic had estimated 5 fF. That charge
+does not boost, so it acts as a larger Cgp. Fix: each Cgp MIM is drawn at 19.5 um rather than
+20.4 um (0.77 pF rather than 0.84 pF), so the held node again sees about 0.84 pF to vss. The
+extracted boost is now 5.65 dB at tt, 5.36 dB at slow_cold and 5.97 dB at fast_hot (`signoff run
+signoff/demod.toml` on 2026-12-23, before the OTA was drawn). The rest of the loss comes from the
+coupling between held nodes and to the other bank's boost line.
+
+## CMFB margin of 53 degrees after extraction (stab, fast_hot)
+With the drawn OTA, pm_cm fell from 70 to 53.1 degrees at fast_hot and from 75 to 61 degrees at
+tt, under the 55 degree limit. Cause: the CMFB's inner nodes (cs, cr and vcmfb) carry 57 to 62 fF of
+wiring each in the extraction, where the schematic had estimated 3 fF, which moves the
+non-dominant poles of the common-mode loop down. Fix: the output MIMs grow from 1 pF to 1.4 pF
+(26.3 um square), which lowers the common-mode crossover. pm_cm now reads 62.2 degrees at
+fast_hot, 68.6 at tt and 73.1 at slow_cold in the stab bench, and the OTA's own CMFB bench reads
+64.1 to 74.3 degrees (`signoff sim` at the three corners on 2026-12-23). The differential
+margins did not move by more than 2 degrees.
+
+## No operating point with the two-finger cascode bias (OTA alone)
+The drawn OTA's first operating-point deck found no solution at tt, ss or ff. Cause: the kit's
+model of nfet_01v8 written as one W = 8, L = 1 device with nf = 2 (xmny) gives a wrong current
+(1e35 A at VGS = VDS = 0.1 V at tt). Fix: xmny is two W = 4, L = 1 instances, as drawn. The
+channel's own benches had found operating points with the old form, and why they did was not
+looked into.
+
+## SINAD of 39 to 43 dB under mismatch at slow_cold (powerup, three samples)
+Three fixed-seed mismatch samples of the powerup bench at slow_cold gave 43.0, 41.7 and 39.3 dB of
+SINAD, against 53.0 dB without mismatch (schematic, `signoff sim` on 2026-12-23). In each, most of
+the residual is a 5 kHz tone at the output of 1.21, 1.47 and 1.98 mV peak, next to about 0.26 mV
+at 9.9 and 10.1 kHz. The deck of sample 1 was rerun with the OTA's and the demodulator's nodes
+saved, and once more with the tone set to zero. The OTA's output offset is 0.57 mV through the
+reset and does not step at its release. With zero input the 5 kHz tone at the demodulator's output
+is 0.6 to 1.4 mV, and with the 1 mV tone it is 4.5 to 5.5 mV, of the opposite sign. Cause: an error
+of the OTA that grows with the signal and has the same sign in both chopper phases. The CMFB's
+shared tail follows the higher output (finding 17 of the design review), so the output common mode
+falls with the magnitude of the chopped signal, here by 15 to 33 mV, and the sample's mismatch
+turns part of that fall into a differential error. The demodulator moves an error that does not
+change sign with the chopper to 5 kHz, and the follower's low-pass passes about a quarter of it.
+The 10 kHz pair is a 0.4% difference in gain between banks A and B. Not mended in this round: the
+function row (30 dB) holds with 9 dB to spare, and the shared tail is what keeps the overload
+level under the boost limit (finding 8). The ripple row (1 mV, a stretch row) is missed in these
+samples while a tone is applied. It is entry 24 of the design review.
+
+## 5 kHz ripple of 0.58 mV without mismatch (channel, tt, extracted core)
+The first channel run on the extracted core gave 0.58 mV of 5 kHz ripple and 0.23 mV at 9.9 and
+10.1 kHz, where the schematic gives 0.008 mV, and its SINAD fell from 53.4 to 48.6 dB. Cause: the
+four held nodes of the drawn demodulator differed by up to 6 fF in their wiring to vss (67.9 to
+74.0 fF), and bank A's plus-minus difference had the opposite sign of bank B's. Each unit boosts
+the common mode by a slightly different amount, so the differential output stepped between the
+banks every half period. Fix: the held nodes are routed alike. Every held track in the grid has
+the same length, each Cgp plate drops straight to its own track, the held trunks run in shielded
+pairs of bank mates, and the level-shift feeds have one shape. The held nodes now agree within
+0.08 fF to vss and within 0.22 fF in every paired coupling (extraction of 2026-12-23), and the
+channel at tt gives 0.039 mV of ripple and 52.0 dB of SINAD (`signoff sim`, 2026-12-23).
