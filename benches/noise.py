@@ -20,6 +20,19 @@ OUTPUT_DUTY = 0.0
 # held node's capacitance is read at this frequency, far above the 1 GOhm feed's corner
 CAP_FREQ = 100e3
 
+# demodulator phases with bank A tracking, shared by both decks
+BANK_A_TRACKING = """vtrka trka 0 {vdd}
+vtrkab trkab 0 0
+vtrkb trkb 0 0
+vtrkbb trkbb 0 {vdd}
+vrda rda 0 0
+vrdab rdab 0 {vdd}
+vrdb rdb 0 0
+vrdbb rdbb 0 {vdd}
+vbsta bsta 0 0
+vbstb bstb 0 0
+"""
+
 DECK = """Escalo tracking-channel noise, range {range_name}
 .include {header}
 .include {netlist}
@@ -43,17 +56,7 @@ vrng rng 0 {rng}
 vrngb rngb 0 {rngb}
 vrstb rstb 0 {vdd}
 vpullb pullb 0 {vdd}
-vtrka trka 0 {vdd}
-vtrkab trkab 0 0
-vtrkb trkb 0 0
-vtrkbb trkbb 0 {vdd}
-vrda rda 0 0
-vrdab rdab 0 {vdd}
-vrdb rdb 0 0
-vrdbb rdbb 0 {vdd}
-vbsta bsta 0 0
-vbstb bstb 0 0
-
+{bank_a_tracking}
 xfront inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb pullb vcm vdd 0 front
 xota snp snn onp onn onp onn vcm vbn ibias vdd 0 ota
 xdemod onp onn dp dn trka trkab trkb trkbb rda rdab rdb rdbb bsta bstb vdd 0 demod
@@ -81,17 +84,7 @@ rfeedp vcm onp 1g
 rfeedn vcm onn 1g
 
 * bank A tracking, bank B holding, boost lines low
-vtrka trka 0 {vdd}
-vtrkab trkab 0 0
-vtrkb trkb 0 0
-vtrkbb trkbb 0 {vdd}
-vrda rda 0 0
-vrdab rdab 0 {vdd}
-vrdb rdb 0 0
-vrdbb rdbb 0 {vdd}
-vbsta bsta 0 0
-vbstb bstb 0 0
-xdemod onp onn dp dn trka trkab trkb trkbb rda rdab rdb rdbb bsta bstb vdd 0 demod
+{bank_a_tracking}xdemod onp onn dp dn trka trkab trkb trkbb rda rdab rdb rdbb bsta bstb vdd 0 demod
 iprobe 0 xdemod.held_ap dc 0 ac 1
 
 .control
@@ -121,8 +114,9 @@ def track_cap(folder, env):
     """Capacitance of one held node while it tracks, from this corner's own netlist."""
     deck = os.path.join(folder, "track_cap.sp")
     with open(deck, "w") as handle:
-        handle.write(CAP_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                                     vdd=float(env["SIGNOFF_VDD"]), freq=CAP_FREQ))
+        vdd = float(env["SIGNOFF_VDD"])
+        handle.write(CAP_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd,
+                                     freq=CAP_FREQ, bank_a_tracking=BANK_A_TRACKING.format(vdd=vdd)))
     print("noise: ngspice on the held node's capacitance")
     log = ngspice(deck, folder, "the held node's capacitance")
     values = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith("cap =")]
@@ -140,7 +134,8 @@ def run_range(name, rng, folder, env):
     deck = os.path.join(folder, f"noise_{name}.sp")
     with open(deck, "w") as handle:
         handle.write(DECK.format(range_name=name, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                                 vdd=vdd, half=vdd / 2, rng=rng * vdd, rngb=(1 - rng) * vdd, raw=raw))
+                                 vdd=vdd, half=vdd / 2, rng=rng * vdd, rngb=(1 - rng) * vdd, raw=raw,
+                                 bank_a_tracking=BANK_A_TRACKING.format(vdd=vdd)))
 
     # run ngspice and refuse a run that did not finish
     print(f"noise: ngspice on the {name} range")
