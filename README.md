@@ -20,33 +20,39 @@ of capacitive gain).
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by the sign-off run
-of commit b67bf42 on a clean clone (2026-12-23), and is the worst over the corners tt (1.8 V, 27 C),
-slow_cold (ss, 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C) unless a row says otherwise. All
-corners of every row are in `doc/performance.md`, and the datasheet is `doc/datasheet.md`.
+The OTA and the demodulator are drawn (`layout/core.py`) and every bench of the channel simulates
+their Magic extraction, capacitance only, with the front end, the followers and the drivers as
+schematics. The figures below come from the sign-off run of commit 1c5a23d on a clean clone
+(2026-12-23) and are the worst over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and
+fast_hot (ff, 1.98 V, 70 C) unless a row says otherwise. All corners of every row are in
+`doc/performance.md`, and the datasheet is `doc/datasheet.md`.
 
 | figure | limit | result | where |
 |---|---|---|---|
-| high-range gain, 1 mV at 100 Hz | 43 to 49 dB | 45.44 to 45.96 dB | slow_cold, fast_hot |
-| range step | 11.3 to 12.7 dB | 11.85 to 11.95 dB | fast_hot, slow_cold |
+| high-range gain, 1 mV at 100 Hz | 43 to 49 dB | 45.31 to 45.72 dB | slow_cold, fast_hot |
+| range step | 11.3 to 12.7 dB | 11.83 to 11.93 dB | fast_hot, slow_cold |
 | gain at 150 Hz minus 100 Hz, both ranges | within 3 dB | -0.07 dB at most | fast_hot |
-| input-referred noise at 100 Hz (estimate from .noise with folding) | 200 nV/rtHz | 126.7 nV/rtHz | slow_cold |
-| offset, 10 mismatch samples | 100 uV | 10.1 uV | tt |
+| input-referred noise at 100 Hz (estimate from .noise with folding) | 200 nV/rtHz | 127.7 nV/rtHz | slow_cold |
+| offset, 10 mismatch samples | 100 uV | 12.4 uV | tt |
 | supply power | 7 uW | 4.27 uW | tt |
-| phase margin, differential loop, both ranges | 55 deg | 91.0 deg | tt |
-| phase margin, CMFB loop | 55 deg | 70.0 deg | fast_hot |
+| phase margin, differential loop, both ranges | 55 deg | 90.9 deg | tt |
+| phase margin, CMFB loop | 55 deg | 62.2 deg | fast_hot |
+| phase margin, CMFB loop, drawn OTA alone | 55 deg | 64.1 deg | fast_hot |
+| demodulator boost, drawn demodulator | 5 to 8 dB | 5.41 to 6.04 dB | slow_cold, fast_hot |
 | demodulator node in overload, at 1.98 V | 1.98 V | 1.19 V | slow_cold |
-| SINAD from supply ramp and reset | 30 dB | 53.15 dB | slow_cold |
-| start-up settling | 1000 us | 366 us | tt, slow_cold |
-| CMRR at 50 Hz, 5 mismatch samples (stretch) | 70 dB | 90.7 dB | tt |
-| 5 kHz ripple (stretch) | 1 mV | 0.007 mV | fast_hot |
-| 5 kHz ripple with zero input, 10 mismatch samples (stretch) | 1 mV | 0.68 mV | tt |
-| OTA DC gain (project row) | 80 dB | 76.3 dB, missed | fast_hot |
+| SINAD from supply ramp and reset | 30 dB | 53.28 dB | slow_cold |
+| start-up settling | 1000 us | 366 us | every corner |
+| CMRR at 50 Hz, 5 mismatch samples (stretch) | 70 dB | 94.0 dB | tt |
+| 5 kHz ripple (stretch) | 1 mV | 0.045 mV | fast_hot |
+| 5 kHz ripple with zero input, 10 mismatch samples (stretch) | 1 mV | 0.70 mV | tt |
+| OTA DC gain (project row) | 80 dB | 76.2 dB, missed | fast_hot |
 
-The sign-off verdict is SIGNOFF OPEN: the OTA's DC gain at fast_hot, the real-number model, the
-sequencer's OpenROAD flow and the drawn core are in `signoff/pending`. The noise figure is an
-estimate, because ngspice has no periodic noise analysis. The supply power leaves out the
-sequencer's flip-flops, which run in Icarus.
+Both drawn cells have zero DRC errors and an LVS match (`signoff/ota.toml` and `signoff/demod.toml`
+end SIGNOFF PASS), and the three planted faults are caught. The channel's verdict is SIGNOFF OPEN:
+the OTA's DC gain at fast_hot, the real-number model and the sequencer's OpenROAD flow are in
+`signoff/pending`. The noise figure is an estimate, because ngspice has no periodic noise analysis.
+The supply power leaves out the sequencer's flip-flops, which run in Icarus. `make test` took
+7,960 CPU-s (1,206 s on 8 cores), within its budget of 9,000 CPU-s.
 
 ## Getting started
 

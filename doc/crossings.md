@@ -1,4 +1,4 @@
-<!-- Written by doc/crossings.py from `make crossings` on the working tree of 2026-12-23 that became the commit 'Draw the OTA and demodulator as the core'; edit the generator. -->
+<!-- Written by doc/crossings.py from `make crossings` on the working tree of 2026-12-23 whose layout and netlists were committed as 1c5a23d; edit the generator. -->
 
 # Crossings
 
@@ -16,7 +16,7 @@ the table.
 | slow_low_rc | ss, 1.62 V, 0 C, low R and C |
 | fast_high_rc | ff, 1.98 V, 70 C, high R and C |
 
-The run was made on the working tree of 2026-12-23 that became the commit 'Draw the OTA and demodulator as the core'. signoff labels its netlists schematic, because
+The run was made on the working tree of 2026-12-23 whose layout and netlists were committed as 1c5a23d. signoff labels its netlists schematic, because
 the front end, the followers and the drivers are schematics. The OTA and the demodulator are
 their extractions. A miss of a row that stands in `signoff/pending` is marked so.
 

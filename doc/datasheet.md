@@ -2,9 +2,10 @@
 
 Escalo is a chopper-stabilised, capacitively coupled biopotential amplifier channel on SKY130. Its
 demodulator is a discrete-time parametric amplifier: nfet_01v8 varactors track the OTA output,
-hold it and boost it, which adds about 6 dB of gain while demodulating. Every figure on this page
-comes from the schematic, simulated in ngspice with the kit's devices, junction areas and estimated
-wire loads. No layout is drawn yet.
+hold it and boost it, which adds about 6 dB of gain while demodulating. The OTA and the
+demodulator are drawn, and every figure on this page comes from ngspice runs in which those two
+blocks are their Magic extraction (capacitance only) and the front end, the followers and the
+switch drivers are schematics with the kit's devices, junction areas and estimated wire loads.
 
 ## Pins
 
@@ -58,10 +59,14 @@ sequencer's flip-flops run in Icarus through d_cosim, so their own supply curren
 figure.
 
 The table is written by `doc/datasheet.py` into `doc/performance.md`, from the values of the
-sign-off run of commit b67bf42 on a clean clone (2026-12-23). In short, the high range gives
-45.44 to 45.96 dB and the low range 33.5 to 34.1 dB, with an 11.85 to 11.95 dB step, noise of
-113 to 127 nV/rtHz, offset of 10.1 uV at most, 0.68 mV of zero-input ripple at most under
-mismatch and 4.27 uW at tt.
+sign-off run of commit 1c5a23d on a clean clone (2026-12-23). Its last column gives the label
+that signoff puts on each figure: "layout" for the drawn blocks' own configurations, which
+simulate the extracted cell alone, and "schematic" for the channel's rows, because the front end,
+the followers and the drivers are still schematics there, while the OTA and the demodulator are
+extracted. In short, the high range gives 45.31 to 45.72 dB and the low range 33.38 to 33.89 dB,
+with an 11.83 to 11.93 dB step, noise of 89 to 128 nV/rtHz, offset of 12.4 uV at most, 0.70 mV
+of zero-input ripple at most under mismatch and 4.27 uW at tt. The OTA's DC gain stays at 76.2 dB
+at fast_hot, under the project's 80 dB row. The corner crossings are in `doc/crossings.md`.
 
 ## Output
 
@@ -77,7 +82,7 @@ schematics in netgen.
 | cell | size | content |
 |---|---|---|
 | ota | 104.5 x 110.8 um | both input pairs in common centroid (ABBA, two rows crossed, a dummy at each row end), the PMOS tail copies above and below the PMOS pair, the NMOS tail copies around the NMOS pair, the bias and CMFB devices in their own ring under the three MIMs |
-| demod | 76.6 x 67.7 um | the 16 varactor fingers in a 4 x 4 common centroid of the four units under the four Cgp MIMs, the level-shift MIMs beside them, the 16 switches in one band facing the OTA outputs |
+| demod | 79.8 x 67.7 um | the 16 varactor fingers in a 4 x 4 common centroid of the four units under the four Cgp MIMs, the level-shift MIMs beside them, the 16 switches in one band facing the OTA outputs |
 
 ![OTA](layout_ota.png)
 
