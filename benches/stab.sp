@@ -49,9 +49,8 @@ cloadn outn 0 10p
 * The extracted OTA renames and splits its devices, so no device of it can be probed. Each replica
 * is one finger of a stacked device, with every terminal copied from the OTA's node voltages, so
 * its VDSAT is the schematic device's at this corner and operating point.
-ehpt_d hpt_d 0 xota.sp 0 1
-xhpt hpt_d ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2
 ehp_s hp_s 0 xota.sp 0 1
+xhpt hp_s ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2
 ehp1_d hp1_d 0 xota.xp1 0 1
 ehp2_d hp2_d 0 xota.xp2 0 1
 xhp1 hp1_d snp hp_s vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4
