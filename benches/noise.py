@@ -1,13 +1,12 @@
 """Input-referred noise estimate: .noise of the tracking channel, folded by the track-and-hold."""
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from escalo import noise, rawfile  # noqa: E402
+from escalo import noise, rawfile, spice  # noqa: E402
 
 FCHOP = 5e3
 FSIG = 100.0
@@ -97,19 +96,6 @@ print cap
 """
 
 
-def ngspice(deck, folder, what):
-    """Run one deck in batch mode; refuse a run that did not finish cleanly."""
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(deck[:-3] + ".log", "w") as handle:
-        handle.write(log)
-    # ngspice can exit 0 after an error, so its log is read as well
-    errors = [line for line in log.splitlines() if line.lstrip().startswith("Error")]
-    if result.returncode != 0 or errors:
-        raise SystemExit(f"noise: ngspice failed on {what}: {errors[:1]}")
-    return log
-
-
 def track_cap(folder, env):
     """Capacitance of one held node while it tracks, from this corner's own netlist."""
     deck = os.path.join(folder, "track_cap.sp")
@@ -118,7 +104,7 @@ def track_cap(folder, env):
         handle.write(CAP_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd,
                                      freq=CAP_FREQ, bank_a_tracking=BANK_A_TRACKING.format(vdd=vdd)))
     print("noise: ngspice on the held node's capacitance")
-    log = ngspice(deck, folder, "the held node's capacitance")
+    log = spice.run(deck, folder, "the held node's capacitance", "noise")
     values = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith("cap =")]
     if len(values) != 1:
         raise SystemExit("noise: the held node's capacitance was not printed")
@@ -139,7 +125,7 @@ def run_range(name, rng, folder, env):
 
     # run ngspice and refuse a run that did not finish
     print(f"noise: ngspice on the {name} range")
-    ngspice(deck, folder, f"the {name} range")
+    spice.run(deck, folder, f"the {name} range", "noise")
     if not os.path.exists(raw):
         raise SystemExit(f"noise: ngspice wrote no raw file for the {name} range")
     return rawfile.read(raw)

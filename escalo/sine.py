@@ -83,14 +83,41 @@ def fit(t, y, freq, t0, periods):
     return Fit(np.hypot(cosine, sine), np.arctan2(-sine, cosine), dc, residual_rms)
 
 
+def fit_half_period(t, y, freq, t0):
+    """Fit y = dc + amplitude * cos(2 pi freq t + phase) over half a period from t0.
+
+    Over half a period the DC and the tone are not orthogonal, and the least squares still
+    separates them exactly for a pure tone on a constant. A drift of the DC leaks into the tone more
+    than over a whole period. Returns Fit as fit does.
+    """
+    if not freq > 0:
+        raise ValueError(f"frequency must be positive, not {freq}")
+    t1 = t0 + 0.5 / freq
+    t = np.asarray(t, dtype=float)
+    inside = t[(t >= t0) & (t <= t1)]
+    native = 0
+    if len(inside) > 1 and inside[-1] > inside[0]:
+        native = round((t1 - t0) * (len(inside) - 1) / (inside[-1] - inside[0]))
+    time, values = resample(t, y, t0, t1, max(native, POINTS_PER_PERIOD))
+    (dc, cosine, sine), residual_rms = _least_squares(time, values, [freq])
+    return Fit(np.hypot(cosine, sine), np.arctan2(-sine, cosine), dc, residual_rms)
+
+
+def gain_db_half_period(t, vin, vout, freq, t0):
+    """Signed gain in dB at freq, as gain_db, from fits over half a period from t0."""
+    return _signed_gain(fit_half_period(t, vin, freq, t0), fit_half_period(t, vout, freq, t0))
+
+
 def gain_db(t, vin, vout, freq, t0, periods):
     """Signed gain in dB: 20 log10 of |vout| / |vin| at freq.
 
     The output must lie within 90 degrees of the input. An inverted or quadrature output raises
     NoGainError, so an inverted channel reports no gain.
     """
-    fit_in = fit(t, vin, freq, t0, periods)
-    fit_out = fit(t, vout, freq, t0, periods)
+    return _signed_gain(fit(t, vin, freq, t0, periods), fit(t, vout, freq, t0, periods))
+
+
+def _signed_gain(fit_in, fit_out):
     if not fit_in.amplitude > 0:
         raise NoGainError("input has no tone")
 

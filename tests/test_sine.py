@@ -72,6 +72,31 @@ def test_gain_of_known_ratio_and_lag():
     assert sine.gain_db(time, vin, vout, TONE_HZ, 10e-3, 2) == pytest.approx(expected, abs=1e-3)
 
 
+def test_half_period_fit_recovers_a_tone_on_dc_and_ripple():
+    time = uneven_time(40e-3, 2e-6)
+    values = tone(time, 0.19, 0.4, dc=0.05) + tone(time, 1e-4, 0, freq=CHOP_HZ)
+    result = sine.fit_half_period(time, values, TONE_HZ, 1e-3)
+    assert result.amplitude == pytest.approx(0.19, rel=1e-3)
+    assert result.phase == pytest.approx(0.4, abs=1e-3)
+    assert result.dc == pytest.approx(0.05, abs=1e-3)
+
+
+def test_half_period_gain_of_known_ratio_and_its_sign():
+    time = uneven_time(40e-3, 5e-6)
+    vin = tone(time, 1e-3, 0.2)
+    vout = tone(time, 0.19, 0.2 - 0.1, dc=0.9)
+    expected = 20 * np.log10(190)
+    assert sine.gain_db_half_period(time, vin, vout, TONE_HZ, 1e-3) == pytest.approx(expected, abs=1e-3)
+    with pytest.raises(NoGainError):
+        sine.gain_db_half_period(time, vin, -vout, TONE_HZ, 1e-3)
+
+
+def test_half_period_fit_rejects_a_short_record():
+    time = uneven_time(10e-3, 5e-6)
+    with pytest.raises(ValueError, match="shorter"):
+        sine.fit_half_period(time, tone(time, 1, 0), TONE_HZ, 6e-3)
+
+
 def test_gain_of_half_amplitude_is_minus_six_db():
     time = uneven_time(40e-3, 20e-6)
     vin = tone(time, 1e-3, 0)
