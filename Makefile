@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # d_cosim with simulation="ivlng" loads ivlng.so and ivlng.vpi from the
 # ngspice library folder (/usr/local/lib/ngspice here), so decks need no path.
 
-.PHONY: setup rtl seq layout views test check channel crossings clean
+.PHONY: setup rtl seq flow layout views test check channel crossings dcrange clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -28,6 +28,10 @@ $(BUILD)/rtl/tb_seq.vvp: rtl/tb_seq.sv rtl/seq.sv | $(BUILD)/rtl
 
 $(BUILD)/rtl:
 	mkdir -p $@
+
+# the sequencer through the stock OpenROAD flow, timed at both corners
+flow:
+	bash benches/flow.sh
 
 # the drawn core, OTA and demodulator
 layout:
@@ -52,7 +56,7 @@ test: rtl layout
 # the channel at tt, with its output plot
 channel: rtl
 	signoff sim signoff/escalo.toml channel --corner tt
-	$(PYTHON) doc/plot_channel.py build/signoff/escalo.sim.channel/spec/channel/tt doc/channel_tt.png
+	$(PYTHON) doc/plot_channel.py build/signoff/escalo.sim.channel/spec/channel/tt doc/output_tt.png "make channel"
 
 # each block's shortest bench where the corners cross, outside CI
 CROSSINGS := slow_cold_high_supply,fast_hot_low_supply,slow_low_rc,fast_high_rc
@@ -60,6 +64,10 @@ crossings: rtl layout
 	signoff sim crossings/crossings.toml stab dtpa noise startup powerup \
 	  --corner $(CROSSINGS) --out $(BUILD)/crossings | tee $(BUILD)/crossings.log
 	$(PYTHON) doc/crossings.py $(BUILD)/crossings doc/crossings.md
+
+# the linear range for a differential DC input, at the three corners, outside CI
+dcrange: rtl layout
+	signoff sim datasheet/dc_range.toml dc_range --corner tt,slow_cold,fast_hot --out $(BUILD)/dc_range
 
 clean:
 	rm -rf $(BUILD)

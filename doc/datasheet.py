@@ -7,6 +7,25 @@ import tomllib
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 
+# where each bench's figure comes from
+SOURCES = {
+    "channel": "transistors",
+    "powerup": "transistors",
+    "startup": "transistors",
+    "offset": "transistors",
+    "cmrr": "transistors",
+    "stab": "transistors",
+    "dtpa": "transistors",
+    "noise": "estimate (.noise, folded)",
+    "model": "model",
+    "model_gain": "model",
+    "flow": "flow (routed, OpenSTA)",
+    "seq": "logic testbench",
+    "meas": "measurement tests",
+    "cmfb": "transistors, OTA alone",
+    "boost": "transistors, demodulator alone",
+}
+
 
 def limits(paths):
     """Row name to (min, max, unit, about, stretch) from the configuration files."""
@@ -15,7 +34,8 @@ def limits(paths):
         with open(path, "rb") as handle:
             for spec in tomllib.load(handle).get("spec", []):
                 rows[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""),
-                                      spec.get("about", ""), spec.get("stretch", False))
+                                      spec.get("about", ""), spec.get("stretch", False),
+                                      spec["figure"].split(".")[0])
     return rows
 
 
@@ -51,10 +71,10 @@ def main():
     lines = [
         "<!-- Written by doc/datasheet.py from the values of " + label + "; edit the generator, not this table. -->",
         "",
-        "| row | about | limit | tt | slow_cold | fast_hot | unit | netlist (signoff's label) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| row | about | limit | tt | slow_cold | fast_hot | unit | source | netlist (signoff's label) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
-    for name, (low, high, unit, about, stretch) in specs.items():
+    for name, (low, high, unit, about, stretch, bench) in specs.items():
         cells = []
         for corner in CORNERS:
             found = values.get(name, {}).get(corner, [])
@@ -69,7 +89,7 @@ def main():
         kind = " (stretch)" if stretch else ""
         netlist = ", ".join(sorted(netlists.get(name, []))) or "not built"
         lines.append(f"| {name}{kind} | {about} | {bound(low, high)} | " + " | ".join(cells)
-                     + f" | {unit} | {netlist} |")
+                     + f" | {unit} | {SOURCES[bench]} | {netlist} |")
     with open(target, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"datasheet: wrote {target}")

@@ -1,4 +1,4 @@
-"""Plot the high-range channel output at tt."""
+"""Plot the channel output for 1 mV at 100 Hz in both ranges at tt."""
 import os
 import sys
 
@@ -11,23 +11,32 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from escalo import rawfile  # noqa: E402
 
+# range: 100 Hz segment of the channel bench's record (s)
+SEGMENTS = {
+    "high range (RANGE = 1)": (0.0, 11e-3),
+    "low range (RANGE = 0)": (18.6667e-3, 30.6667e-3),
+}
+
 
 def main():
-    run_dir, target = sys.argv[1], sys.argv[2]
+    run_dir, target, label = sys.argv[1], sys.argv[2], sys.argv[3]
     plot = rawfile.read(os.path.join(run_dir, "channel.raw"))
+    vin = 1e3 * (plot["v(inp)"] - plot["v(inn)"])
+    vout = 1e3 * (plot["v(outp)"] - plot["v(outn)"])
 
-    # the high-range 100 Hz segment
-    keep = plot.scale <= 11e-3
-    t = plot.scale[keep] * 1e3
-
-    # input and output, differential
-    figure, axes = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
-    axes[0].plot(t, 1e3 * (plot["v(inp)"] - plot["v(inn)"])[keep], linewidth=0.8)
-    axes[0].set_ylabel("input (mV)")
-    axes[1].plot(t, 1e3 * (plot["v(outp)"] - plot["v(outn)"])[keep], linewidth=0.8)
-    axes[1].set_ylabel("output (mV)")
-    axes[1].set_xlabel("time (ms)")
-    axes[0].set_title("High range, 1 mV at 100 Hz, tt (extracted core)")
+    # input above, output below, one column a range
+    figure, axes = plt.subplots(2, 2, figsize=(8, 4.2), sharex="col", sharey="row")
+    for column, (name, (start, stop)) in enumerate(SEGMENTS.items()):
+        keep = (plot.scale >= start) & (plot.scale <= stop)
+        t = 1e3 * (plot.scale[keep] - start)
+        axes[0, column].plot(t, vin[keep], linewidth=0.8)
+        axes[1, column].plot(t, vout[keep], linewidth=0.6)
+        axes[0, column].set_title(name, fontsize=10)
+        axes[1, column].set_xlabel("time from the segment's start (ms)")
+        axes[1, column].grid(alpha=0.3)
+    axes[0, 0].set_ylabel("input (mV)")
+    axes[1, 0].set_ylabel("output (mV)")
+    figure.suptitle(f"1 mV peak differential at 100 Hz, tt, extracted core ({label})", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
     print(f"plot: wrote {target}")
