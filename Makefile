@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # d_cosim with simulation="ivlng" loads ivlng.so and ivlng.vpi from the
 # ngspice library folder (/usr/local/lib/ngspice here), so decks need no path.
 
-.PHONY: setup rtl seq flow layout views test check channel crossings dcrange clean
+.PHONY: setup rtl seq flow layout views test check channel crossings dcrange datasheet clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -68,6 +68,17 @@ crossings: rtl layout
 # the linear range for a differential DC input, at the three corners, outside CI
 dcrange: rtl layout
 	signoff sim datasheet/dc_range.toml dc_range --corner tt,slow_cold,fast_hot --out $(BUILD)/dc_range
+
+# the datasheet's table, plots and run times from the last signoff run, named by LABEL
+SPEC := $(BUILD)/signoff/escalo/spec
+datasheet:
+	test -n "$(LABEL)" || { echo "give LABEL, the run that made the figures"; exit 1; }
+	$(PYTHON) doc/datasheet.py doc/performance.md "$(LABEL)" signoff/escalo.toml:$(SPEC)/values.csv \
+	  signoff/ota.toml:$(BUILD)/signoff/ota/spec/values.csv signoff/demod.toml:$(BUILD)/signoff/demod/spec/values.csv
+	$(PYTHON) doc/runtime.py $(SPEC) doc/runtime.md "$(LABEL)"
+	$(PYTHON) doc/plot_gain.py $(SPEC)/model doc/gain_model.png "$(LABEL)"
+	$(PYTHON) doc/plot_noise.py $(SPEC)/noise doc/noise.png "$(LABEL)"
+	$(PYTHON) doc/plot_channel.py $(SPEC)/channel/tt doc/output_tt.png "$(LABEL)"
 
 clean:
 	rm -rf $(BUILD)

@@ -6,6 +6,9 @@ import sys
 import tomllib
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
+DATASHEET = "doc/datasheet.md"
+START = "<!-- performance table -->"
+END = "<!-- end of performance table -->"
 
 # where each bench's figure comes from
 SOURCES = {
@@ -93,6 +96,17 @@ def main():
     with open(target, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"datasheet: wrote {target}")
+
+    # the same table inside the datasheet, between its markers
+    with open(DATASHEET) as handle:
+        text = handle.read()
+    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
+        raise SystemExit(f"datasheet: {DATASHEET} needs one '{START}' line ahead of one '{END}' line")
+    head, rest = text.split(START)
+    tail = rest.split(END)[1]
+    with open(DATASHEET, "w") as handle:
+        handle.write(head + START + "\n" + "\n".join(lines) + "\n" + END + tail)
+    print(f"datasheet: wrote the table into {DATASHEET}")
 
 
 if __name__ == "__main__":

@@ -12,7 +12,9 @@ with small decks of single devices and simplified stages, and did not simulate t
 channel. Findings 20 to 23 come from one more reading, of the plan's sections on the drawn core,
 the model, the logic flow, CPU time and planted faults, by a reader who had the specification, the
 plan, the built netlists and the sign-off manual. Finding 24 was met in mismatch runs of the
-powerup bench outside CI, while the core was drawn.
+powerup bench outside CI, while the core was drawn. Findings 25 to 28 were met while the model, the
+sequencer's flow and the datasheet's runs were built. None of them changes the plan's blocks or
+phases, so no further reading of the plan was made.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +240,40 @@ powerup bench outside CI, while the core was drawn.
        missed in these samples; no CI bench applies a tone under mismatch except cmrr.
      - powerup with three mismatch samples at slow_cold, run once outside CI with ``signoff sim``
        (``doc/failures.md``).
+   * - 25
+     - Electrode offset. The chopper sits ahead of the input capacitors, so a differential DC
+       input is amplified like the signal. The output leaves its straight line by 1% at a DC
+       input of 1.30 to 1.46 mV in the high range and 5.25 to 5.58 mV in the low range, and it
+       is compressed by 12% at 3.5 mV (high range). Electrode offsets of tens of millivolts
+       saturate the channel.
+     - high
+     - No change in this round. The datasheet gives the limit and tells the user to keep the
+       electrode offset plus the signal under it. A DC servo that feeds the output's mean back
+       to the summing nodes is the remedy, and it changes the plan.
+     - ``make dcrange`` (benches/dc_range.sp at the three corners), outside CI.
+   * - 26
+     - The pseudo-resistor's value in simulation is set by ngspice's gmin (1e-12 S across each
+       junction), 0.99 TOhm at tt and 0.50 TOhm at fast_hot in the model bench of the sign-off
+       run of commit 72dc2b8, where the device alone gives about 93 TOhm at tt (one run with
+       gmin = 1e-15). The droop of the held charge is then 0.1% a half
+       period instead of a thousandth of that.
+     - low
+     - No change. The droop moves no gain by more than 0.01 dB, and the model reads R_ps from
+       the same simulator as the other benches, so it agrees with them.
+     - the model bench prints ``r_ps`` at every corner.
+   * - 27
+     - The demodulator's held level carries a constant offset of about -0.6 mV, so its boost taken
+       as a ratio at one level (5.71 dB in the dtpa bench at tt) differs from the slope between
+       two levels (5.74 dB for G_b k_rd in the model bench at tt, sign-off run of commit 72dc2b8).
+     - low
+     - No change. Both figures lie within 5 to 8 dB, and the chopper's alternation removes a
+       constant held offset from the output's mean.
+     - dtpa ``boost_db`` and the model bench's ``g_b``, ``k_rd`` at every corner.
+   * - 28
+     - The sequencer's fast corner is timed at 1.95 V, the kit's fastest Liberty, where the
+       channel's fast_hot runs at 1.98 V. Hold slack is the margin that can fail there.
+     - low
+     - The flow repairs hold with a 0.1 ns margin at both corners, and the routed design keeps
+       0.117 ns of hold slack at the fast corner with a 5% derate (sign-off run of commit
+       72dc2b8).
+     - the flow bench's ``hold_fast_ns`` and ``hold_slow_ns``.

@@ -36,8 +36,9 @@ def main():
         axes[1, column].grid(alpha=0.3)
     axes[0, 0].set_ylabel("input (mV)")
     axes[1, 0].set_ylabel("output (mV)")
-    figure.suptitle(f"1 mV peak differential at 100 Hz, tt, extracted core ({label})", fontsize=10)
-    figure.tight_layout()
+    figure.suptitle("1 mV peak differential at 100 Hz, tt, extracted core", fontsize=10)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.01, f"from {label}", fontsize=7)
     figure.savefig(target, dpi=80)
     print(f"plot: wrote {target}")
 

@@ -38,10 +38,11 @@ def main():
     axis.set_xlim(0.4, 2500)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title(f"Gain, 1 mV peak differential, real-number model ({label})", fontsize=10)
+    axis.set_title("Gain, 1 mV peak differential, real-number model", fontsize=10)
     axis.grid(which="both", alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.01, f"from {label}", fontsize=7)
     figure.savefig(target, dpi=80)
     print(f"plot: wrote {target}")
 

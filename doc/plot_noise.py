@@ -55,10 +55,11 @@ def main():
     axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input-referred noise (nV/rtHz)")
-    axis.set_title(f"Input-referred noise, estimate ({label})", fontsize=10)
+    axis.set_title("Input-referred noise, estimate", fontsize=10)
     axis.grid(which="both", alpha=0.3)
     axis.legend(fontsize=6.5, ncol=2)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.01, f"from {label}", fontsize=7)
     figure.savefig(target, dpi=80)
     print(f"plot: wrote {target}")
 

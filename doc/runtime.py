@@ -39,6 +39,13 @@ a 6.5 ms record that was 12 ms (offset moved by under 0.01 uV and ripple by unde
 two samples above). The channel fits start 1 ms after each tone change and 2 ms after the range
 change, in a 38.5 ms record that was 41.5 ms (no gain moved by more than 0.002 dB). The cmrr fit
 keeps its 2 ms start, because a 1 ms start moved the figure by 3.5 dB.
+
+The model bench prints its own CPU time. In the sign-off run of commit 72dc2b8 its block
+simulations took 7.9 to 8.4 CPU-s, the model's runs 2.2 to 2.3 CPU-s and the transistor run 118 to
+136 CPU-s a corner. The transistor run fits half a period of its 100 Hz tone from 1 ms, in a 6 ms
+record, where a whole period needs 11 ms (222 to 258 CPU-s at tt). On one 11 ms run at tt the
+half-period fit read 45.569 dB against 45.556 dB over the whole period, against the 1 dB that the
+model's agreement allows. The flow bench runs every tool on one thread (NUM_CORES = 1).
 """
 
 
@@ -70,7 +77,8 @@ def main():
         "# Bench run times",
         "",
         f"This file is written by `doc/runtime.py` from the run folders of {label}.",
-        "Each run is one single-threaded ngspice (or Python) process. The times are wall times, from",
+        "Each run is one single-threaded ngspice process, or a script that runs ngspice, Icarus or the",
+        "OpenROAD flow's tools one at a time on one thread. The times are wall times, from",
         "the run's netlist to its last log, taken while the sign-off run shared the machine's cores",
         "among its runs, so they bound each run's CPU time from above. Mismatch samples and corners",
         "are given as a range.",

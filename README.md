@@ -22,7 +22,7 @@ of capacitive gain).
 
 The OTA and the demodulator are drawn (`layout/core.py`) and every bench of the channel simulates
 their Magic extraction, capacitance only, with the front end, the followers and the drivers as
-schematics. The figures below come from the sign-off run of commit 1c5a23d on a clean clone
+schematics. The figures below come from the sign-off run of commit 72dc2b8 on a clean clone
 (2026-12-23) and are the worst over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and
 fast_hot (ff, 1.98 V, 70 C) unless a row says otherwise. All corners of every row are in
 `doc/performance.md`, and the datasheet is `doc/datasheet.md`.
@@ -32,9 +32,12 @@ fast_hot (ff, 1.98 V, 70 C) unless a row says otherwise. All corners of every ro
 | high-range gain, 1 mV at 100 Hz | 43 to 49 dB | 45.31 to 45.72 dB | slow_cold, fast_hot |
 | range step | 11.3 to 12.7 dB | 11.83 to 11.93 dB | fast_hot, slow_cold |
 | gain at 150 Hz minus 100 Hz, both ranges | within 3 dB | -0.07 dB at most | fast_hot |
+| model, gain at 0.5 Hz minus 100 Hz, high range | within 3 dB | 0.033 dB at most | fast_hot |
+| model, high-range gain from the block simulations (project row) | 43 to 49 dB | 45.32 to 45.84 dB | slow_cold, fast_hot |
 | input-referred noise at 100 Hz (estimate from .noise with folding) | 200 nV/rtHz | 127.7 nV/rtHz | slow_cold |
 | offset, 10 mismatch samples | 100 uV | 12.4 uV | tt |
-| supply power | 7 uW | 4.27 uW | tt |
+| supply power, channel (transistors) | 7 uW | 4.27 uW | tt |
+| sequencer power at 160 kHz (flow's estimate, project row) | 2.7 uW | 0.23 uW | tt Liberty |
 | phase margin, differential loop, both ranges | 55 deg | 90.9 deg | tt |
 | phase margin, CMFB loop | 55 deg | 62.2 deg | fast_hot |
 | phase margin, CMFB loop, drawn OTA alone | 55 deg | 64.1 deg | fast_hot |
@@ -42,23 +45,32 @@ fast_hot (ff, 1.98 V, 70 C) unless a row says otherwise. All corners of every ro
 | demodulator node in overload, at 1.98 V | 1.98 V | 1.19 V | slow_cold |
 | SINAD from supply ramp and reset | 30 dB | 53.28 dB | slow_cold |
 | start-up settling | 1000 us | 366 us | every corner |
+| sequencer flow: routing violations | 0 | 0 | |
+| sequencer flow: setup and hold slack, 5% derate | 0 ns | 0.117 ns (hold) | fast Liberty |
 | CMRR at 50 Hz, 5 mismatch samples (stretch) | 70 dB | 94.0 dB | tt |
 | 5 kHz ripple (stretch) | 1 mV | 0.045 mV | fast_hot |
 | 5 kHz ripple with zero input, 10 mismatch samples (stretch) | 1 mV | 0.70 mV | tt |
+| model against transistors, high-range gain (stretch) | 1 dB | 0.099 dB | fast_hot |
 | OTA DC gain (project row) | 80 dB | 76.2 dB, missed | fast_hot |
 
 Both drawn cells have zero DRC errors and an LVS match (`signoff/ota.toml` and `signoff/demod.toml`
-end SIGNOFF PASS), and the three planted faults are caught. The channel's verdict is SIGNOFF OPEN:
-the OTA's DC gain at fast_hot, the real-number model and the sequencer's OpenROAD flow are in
-`signoff/pending`. The noise figure is an estimate, because ngspice has no periodic noise analysis.
-The supply power leaves out the sequencer's flip-flops, which run in Icarus. `make test` took
-7,960 CPU-s (1,206 s on 8 cores), within its budget of 9,000 CPU-s.
+end SIGNOFF PASS), and the four planted faults are caught: two in circuits (the CMFB's sense
+polarity, the high-range feedback unit drawn at 200 fF), one in the layout (a varactor on the
+other bank's boost line) and one in the logic (a track window on the chopper edge). The channel's
+verdict is SIGNOFF OPEN: only the OTA's DC gain at fast_hot, at 1.98 V and at 1.62 V, is in
+`signoff/pending`, after three attempts recorded in `doc/failures.md`. The noise figure is an
+estimate, because ngspice has no periodic noise analysis. The channel's supply power leaves out the
+sequencer, which runs in Icarus, and the flow's estimate of 0.23 uW brings the total to 4.51 uW. A
+differential DC input of 1.3 mV (high range) or 5.3 mV (low range) takes the output 1% off its
+line, and the channel has no DC servo (`make dcrange`, outside CI). `make test` took 7,618 CPU-s
+(1,132 s on 8 cores), within its budget of 9,000 CPU-s.
 
 ## Getting started
 
 The machine needs ngspice 45, Icarus Verilog, GNU make, Python 3 with pip, the SKY130A PDK under
-`$PDK_ROOT`, Magic and netgen, a Python with the klayout module (`$PYTHON_EXE`), and the sign-off
-command `signoff`, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in
+`$PDK_ROOT`, Magic and netgen, a Python with the klayout module (`$PYTHON_EXE`), Yosys, OpenROAD
+and OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, and the sign-off command
+`signoff`, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in
 `signoff/pending` the verdict is SIGNOFF OPEN.
 
 Set up a fresh machine (Python packages, then the sequencer build):
@@ -66,9 +78,15 @@ Set up a fresh machine (Python packages, then the sequencer build):
     make setup
 
 Run the main job, the whole channel at the typical corner, which writes its output plot to
-`doc/channel_tt.png`:
+`doc/output_tt.png`:
 
     make channel
+
+Run the real-number model with its block simulations at one corner, and the sequencer through the
+stock OpenROAD flow:
+
+    signoff sim signoff/escalo.toml model --corner tt
+    make flow
 
 Draw the core (the OTA and the demodulator) into `build/gds/`, and picture both cells in `doc/`:
 
@@ -82,9 +100,15 @@ time.
     make test
 
 Run each block's shortest bench at the corner crossings outside CI, which rewrites
-`doc/crossings.md`:
+`doc/crossings.md`, and the linear range for a differential DC input at the three corners:
 
     make crossings
+    make dcrange
+
+After `make test`, write the datasheet's performance table, its plots and `doc/runtime.md` from
+that run, naming it:
+
+    make datasheet LABEL="the sign-off run of commit abc1234"
 
 scipy, named for the measurements, is not used, because numpy's least squares serves every fit.
 
@@ -95,9 +119,12 @@ scipy, named for the measurements, is not used, because numpy's least squares se
 | `ip/` | one SPICE subcircuit a block: `front`, `ota`, `demod`, `buffer`, `drivers`, and the top level `escalo` |
 | `layout/` | `core.py`, the klayout.db script that draws the OTA and the demodulator |
 | `rtl/` | the sequencer (`seq.sv`), its d_cosim wrapper and its testbench |
+| `model/` | the real-number model of the channel (`escalo.sv`) and its testbench |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints and timing script |
 | `benches/` | ngspice decks and their post-processing, one a bench |
 | `escalo/` | measurement code: raw-file reader, sine fits, offset, settling and noise folding |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds the decks they run, `tests/faults/` the planted faults |
 | `signoff/` | the channel's configuration with the specification's limits, the drawn blocks' own configurations (`ota`, `demod`) and the pending list |
 | `crossings/` | the configuration of the corner crossings, run outside CI |
-| `doc/` | datasheet, design review, failure notes and run times |
+| `datasheet/` | the configuration of the datasheet's linear-range run, outside CI |
+| `doc/` | datasheet, design review, failure notes, run times, and the scripts of their tables and plots |

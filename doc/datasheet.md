@@ -1,11 +1,21 @@
 # Escalo datasheet
 
-Escalo is a chopper-stabilised, capacitively coupled biopotential amplifier channel on SKY130. Its
-demodulator is a discrete-time parametric amplifier: nfet_01v8 varactors track the OTA output,
-hold it and boost it, which adds about 6 dB of gain while demodulating. The OTA and the
-demodulator are drawn, and every figure on this page comes from ngspice runs in which those two
-blocks are their Magic extraction (capacitance only) and the front end, the followers and the
-switch drivers are schematics with the kit's devices, junction areas and estimated wire loads.
+Escalo is one channel of a chopper-stabilised, capacitively coupled biopotential amplifier for
+ECG and EEG patches, on SKY130. The inputs are chopped at 5 kHz ahead of two 10 pF MIM input
+capacitors. A current-reuse telescopic OTA with capacitive feedback amplifies the chopped signal,
+and a discrete-time parametric amplifier (DTPA) demodulates it: nfet_01v8 varactors track the OTA
+output, hold it and boost it, which adds about 6 dB of gain while the OTA's offset and flicker
+noise are moved to 5 kHz. A source follower on each side drives the output load through its own
+first-order low-pass. A sequencer makes every phase from a 160 kHz clock. Two gain ranges are
+selected by a pin.
+
+The figures on this page come from three kinds of run, and each table says which:
+
+| kind | what is simulated |
+|---|---|
+| transistors | ngspice, with the OTA and the demodulator as their Magic extraction (capacitance only) and the front end, the followers and the switch drivers as schematics with the kit's devices, junction areas and estimated wire loads; the sequencer runs in Icarus through d_cosim |
+| model | the real-number model `model/escalo.sv` in Icarus, whose parameters are measured at each corner by block simulations on the same netlists |
+| estimate | the input noise (ngspice `.noise` of the tracking channel, folded by the track-and-hold) and the sequencer's power (OpenSTA on the routed netlist) |
 
 ## Pins
 
@@ -14,22 +24,34 @@ switch drivers are schematics with the kit's devices, junction areas and estimat
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | input | differential input, chopped ahead of 10 pF MIM capacitors, common mode near VDD/2 |
 | OUTP, OUTN | output | differential output, each side drives 10 pF |
-| IBIAS | bias | 100 nA drawn out of the pin by the bench, so it comes from VDD |
+| IBIAS | bias | 100 nA drawn out of the pin, so it comes from VDD |
 | CLK | input | 160 kHz clock, divided by 32 into the 5 kHz chopper |
 | RST_N | input | active-low reset, synchronised on chip |
 | RANGE | input | 1 selects the high range (100 fF feedback), 0 the low range (400 fF) |
 
 ## Operation
 
-After RST_N is released, the sequencer holds the channel in reset for two chop periods. During
-reset the feedback capacitors are shorted and all four chopper switches are closed, so the input
-capacitors charge to the inputs' common mode and store no differential sample. In the first of the
-two periods a weak switch also pulls each summing node toward vcm (PULL), which brings the OTA out
-of the high common mode that the supply ramp can leave. The pull opens one period before the reset
-ends, so the OTA settles with its feedback capacitors shorted alone and no common-mode step is stored.
-The chopper reconnects one clock after reset ends. A change of RANGE is applied at the start of a
-chop period and runs the reset for one chop period without the pull, and the output settles within
-2 ms.
+Apply the supply and the 100 nA bias, run the clock, and release RST_N. The sequencer then holds
+the channel in reset for two chop periods. During reset the feedback capacitors are shorted and all
+four chopper switches are closed, so the input capacitors charge to the inputs' common mode and
+store no differential sample. In the first of the two periods a weak switch also pulls each summing
+node toward vcm (PULL), which brings the OTA out of the high common mode that the supply ramp can
+leave. The pull opens one period before the reset ends, so the OTA settles with its feedback
+capacitors shorted alone and no common-mode step is stored. The chopper reconnects one clock after
+reset ends. Bias, CMFB and input nodes settle within 366 us of the end of a 10 us supply ramp.
+
+| RANGE | feedback | gain at 100 Hz (transistors) | linear DC input (transistors, tt) |
+|---|---|---|---|
+| 1 (high) | 100 fF | 45.31 to 45.72 dB | 1.32 mV |
+| 0 (low) | 400 fF | 33.38 to 33.89 dB | 5.47 mV |
+
+A change of RANGE is applied at the start of a chop period. It runs the reset for one chop period
+without the pull, and the output settles within 2 ms.
+
+### Phases
+
+One chop period is 32 clocks (200 us). Bank A samples during PH1 and is read during PH2, and bank B
+is the same, shifted by 16 counts.
 
 | signal | bank A high for count | note |
 |---|---|---|
@@ -38,44 +60,192 @@ chop period and runs the reset for one chop period without the pull, and the out
 | BST_A | 16..31 | varactor source and drain to VDD |
 | RD_A | 17..30 | opens one clock before the boost falls |
 
-Bank B is the same, shifted by 16 counts. The reset signals are counted in clocks from the rise of
-RST_N, including its two-flop synchroniser.
+The reset signals are counted in clocks from the rise of RST_N, including its two-flop
+synchroniser.
 
 | signal | high for | note |
 |---|---|---|
 | RST | 66 clocks | feedback capacitors shorted, chopper shut until one clock later |
 | PULL | 34 clocks | power-on reset only, not a range change |
 
+### Input range and electrode offset
+
+The chopper sits ahead of the input capacitors, so a differential DC input is amplified like the
+signal, and the channel has no DC servo. You must keep the electrode offset plus the signal's
+peak under the limits below, or the output leaves its linear range. The limit is the differential
+DC input at which the output's DC level departs by 1% from the straight line through its
+small-signal gain. Beyond it the output compresses quickly: at 3.5 mV in the high range it is 12%
+under the line. Where the electrodes can carry tens of millivolts of offset, couple them through a
+high-pass ahead of INP and INN.
+
+| range | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| high | 1.32 mV | 1.46 mV | 1.30 mV |
+| low | 5.47 mV | 5.58 mV | 5.25 mV |
+
+The limits come from `make dcrange` (benches/dc_range.sp at the three corners, outside CI), run on
+2026-12-23 with the deck and netlists of commit 72dc2b8. The deck steps the DC input every 1.2 ms
+and reads each output level over the last chop period of its step, where it moves by under
+0.27 mV.
+
 ## Performance
 
-The table below gives every row of the specification and of the project's own configuration at
-the three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R and C) and fast_hot (ff,
-1.98 V, 70 C, low R and C). The noise row is an estimate from `.noise` of the tracking channel,
-folded by the track-and-hold transfer with the varactors' kT/C, because ngspice has no periodic
-noise analysis. Mismatch rows run ten (offset) or five (cmrr) fixed-seed samples at tt.
+The table gives every row of the specification and of the project's own configuration at the
+three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R and C) and fast_hot (ff,
+1.98 V, 70 C, low R and C). Mismatch rows run ten (offset) or five (cmrr) fixed-seed samples at
+tt. The source column says whether a figure comes from transistors, the model, an estimate or the
+sequencer's flow. The last column is the label that signoff puts on the netlist: "schematic" for
+the channel's rows, because the front end, the followers and the drivers are schematics there
+while the OTA and the demodulator are extracted, and "layout" for the drawn blocks' own
+configurations, which simulate the extracted cell alone.
 
-The supply power covers the bias reference, the OTA, the followers and the switch drivers. The
-sequencer's flip-flops run in Icarus through d_cosim, so their own supply current is not in the
-figure.
+The table is written by `doc/datasheet.py` from the values of the sign-off run of commit 72dc2b8
+on a clean clone (2026-12-23), which is also the run that the plots below name. The logic
+testbench, the measurement tests and the flow have no process corner, and signoff files their
+figures under tt. The OTA's DC gain stays under the project's 80 dB row at fast_hot after three
+recorded attempts (`doc/failures.md`, "A0 of 62 to 73 dB"). The corner crossings are in
+`doc/crossings.md`.
 
-The table is written by `doc/datasheet.py` into `doc/performance.md`, from the values of the
-sign-off run of commit 1c5a23d on a clean clone (2026-12-23). Its last column gives the label
-that signoff puts on each figure: "layout" for the drawn blocks' own configurations, which
-simulate the extracted cell alone, and "schematic" for the channel's rows, because the front end,
-the followers and the drivers are still schematics there, while the OTA and the demodulator are
-extracted. In short, the high range gives 45.31 to 45.72 dB and the low range 33.38 to 33.89 dB,
-with an 11.83 to 11.93 dB step, noise of 89 to 128 nV/rtHz, offset of 12.4 uV at most, 0.70 mV
-of zero-input ripple at most under mismatch and 4.27 uW at tt. The OTA's DC gain stays at 76.2 dB
-at fast_hot, under the project's 80 dB row. The corner crossings are in `doc/crossings.md`.
+<!-- performance table -->
+<!-- Written by doc/datasheet.py from the values of the sign-off run of commit 72dc2b8 on a clean clone (2026-12-23); edit the generator, not this table. -->
+
+| row | about | limit | tt | slow_cold | fast_hot | unit | source | netlist (signoff's label) |
+|---|---|---|---|---|---|---|---|---|
+| gain_hi | high-range gain, 1 mV peak differential at 100 Hz | 43 to 49 | 45.56 | 45.31 | 45.72 | dB | transistors | schematic |
+| range_step | high-range minus low-range gain at 100 Hz | 11.3 to 12.7 | 11.91 | 11.93 | 11.83 | dB | transistors | schematic |
+| flat_hi | high range: gain at 150 Hz minus gain at 100 Hz | -3 to 3 | -0.06035 | -0.0573 | -0.06901 | dB | transistors | schematic |
+| flat_lo | low range: gain at 150 Hz minus gain at 100 Hz | -3 to 3 | -0.02958 | -0.03176 | -0.0414 | dB | transistors | schematic |
+| flat_model | model, high range: gain at 0.5 Hz minus gain at 100 Hz | -3 to 3 | 0.02716 | 0.02362 | 0.03317 | dB | model | schematic |
+| noise | input-referred noise at 100 Hz, high range; an estimate from .noise with track-and-hold folding | <= 200 | 89 | 127.7 | 96.08 | nV/rtHz | estimate (.noise, folded) | schematic |
+| offset | magnitude of the untrimmed input-referred offset, zero input, high range | <= 100 | 1.719 to 12.41 (10 samples) |  |  | uV | transistors | schematic |
+| power | supply power including the bias reference, the logic and the switch drivers | <= 7 | 4.273 |  |  | uW | transistors | schematic |
+| pm_hi | phase margin of the OTA differential loop, high range | >= 55 | 90.95 | 95.12 | 91.41 | deg | transistors | schematic |
+| pm_lo | phase margin of the OTA differential loop, low range | >= 55 | 91.66 | 104.4 | 91.05 | deg | transistors | schematic |
+| pm_cm | phase margin of the CMFB loop | >= 55 | 68.57 | 73.12 | 62.24 | deg | transistors | schematic |
+| boost_limit | highest voltage on any demodulator node, with the supply at 1.98 V and the OTA output at its overload level | <= 1.98 | 1.16 | 1.187 | 1.15 | V | transistors | schematic |
+| function_tt | SINAD of the high-range output for 1 mV at 100 Hz, from supply ramp and reset | >= 30 | 53.79 |  |  | dB | transistors | schematic |
+| function | SINAD of the high-range output for 1 mV at 100 Hz | >= 30 | 52 | 52.18 | 51.78 | dB | transistors | schematic |
+| startup | from the end of a 10 us supply ramp until the bias, CMFB and input nodes stay within 2% | <= 1000 | 366 | 366 | 366 | us | transistors | schematic |
+| seq_bench | mismatches of the self-checking sequencer testbench | <= 0 | 0 |  |  |  | logic testbench | configured |
+| seq_reset | unknown output bits after reset | <= 0 | 0 |  |  |  | logic testbench | configured |
+| flow_violations | routing and DRC violations of the sequencer's stock OpenROAD flow | <= 0 | 0 |  |  |  | flow (routed, OpenSTA) | configured |
+| setup_slow | worst setup slack, slow corner, 5% derate | >= 0 | 99.51 |  |  | ns | flow (routed, OpenSTA) | configured |
+| hold_slow | worst hold slack, slow corner, 5% derate | >= 0 | 0.4388 |  |  | ns | flow (routed, OpenSTA) | configured |
+| setup_fast | worst setup slack, fast corner, 5% derate | >= 0 | 99.83 |  |  | ns | flow (routed, OpenSTA) | configured |
+| hold_fast | worst hold slack, fast corner, 5% derate | >= 0 | 0.1174 |  |  | ns | flow (routed, OpenSTA) | configured |
+| cmrr (stretch) | CMRR at 50 Hz under mismatch, against the differential gain at 150 Hz | >= 70 | 93.98 to 102.1 (5 samples) |  |  | dB | transistors | schematic |
+| ripple (stretch) | 5 kHz output ripple, high range, peak | <= 1 | 0.03919 | 0.0383 | 0.04509 | mV | transistors | schematic |
+| model_agree (stretch) | model's high-range gain against the transistors', magnitude of the difference | <= 1 | 0.02231 | 0.01016 | 0.09869 | dB | model | schematic |
+| meas_tests (stretch) | failed tests of the measurement code | <= 0 | 0 |  |  |  | measurement tests | configured |
+| open_loop_gain | OTA DC gain with the output at vcm and at vcm +- 50 mV, both loads | >= 80 | 85.06 | 87.88 | 76.22 | dB | transistors | schematic |
+| open_loop_gain_low_supply | OTA DC gain with the output at vcm and at vcm +- 50 mV, both loads | >= 80 |  |  | 68.8 | dB | transistors | schematic |
+| dtpa_boost | demodulator boost, differential, read charge sharing included | 5 to 8 | 5.708 | 5.41 | 6.041 | dB | transistors | schematic |
+| function_powerup_corners | SINAD of the high-range output for 1 mV at 100 Hz, from supply ramp and reset | >= 30 |  | 53.28 | 54.15 | dB | transistors | schematic |
+| ripple_mismatch (stretch) | 5 kHz output ripple with zero input, high range, in every mismatch sample | <= 1 | 0.03898 to 0.6988 (10 samples) |  |  | mV | transistors | schematic |
+| model_gain_hi | model's high-range gain at 100 Hz, from the block simulations alone | 43 to 49 | 45.6 | 45.32 | 45.84 | dB | model | schematic |
+| logic_power | sequencer power at 160 kHz from the flow's power report (an estimate), under the 2.73 uW that the channel's 4.27 uW leaves | <= 2.7 | 0.232 |  |  | uW | flow (routed, OpenSTA) | configured |
+| ota.pm_cm_ota | phase margin of the CMFB loop, OTA alone with its outputs held at vcm | >= 55 | 69.99 | 74.26 | 64.11 | deg | transistors, OTA alone | layout |
+| demod.boost | demodulator boost, differential, read charge sharing included, with the schematic OTA and followers around it | 5 to 8 | 5.708 | 5.41 | 6.041 | dB | transistors, demodulator alone | layout |
+<!-- end of performance table -->
+
+## Supply power
+
+The channel's figure is VDD times the mean supply current of a transistor run at tt, over one period of a
+1 mV tone at 100 Hz in the high range. It covers the bias reference, the OTA, the followers and the
+switch drivers. The sequencer runs in Icarus there, so its flip-flops are added as the flow's
+estimate.
+
+| part | power at tt | source |
+|---|---|---|
+| channel without the sequencer | 4.273 uW | transistors |
+| sequencer at 160 kHz | 0.232 uW | estimate: OpenSTA's report_power on the routed netlist with the flow's parasitics, tt Liberty, inputs toggling 0.1 times a clock period |
+| total | 4.505 uW | sum of the two, against 7 uW |
+
+## Gain against frequency
+
+![Gain against frequency, both ranges, three corners, model](gain_model.png)
+
+The curves come from the real-number model, run at each tone from 0.5 Hz to 2 kHz in both ranges
+at the three corners. The passband is flat from 0.5 Hz, because the pseudo-resistor's time constant
+is far longer than a chop period. The upper edge is set by the followers' low-pass and the hold:
+the gain is about 2 dB down at 1 kHz and 6 dB down at 2 kHz. The model agrees with the transistor
+run at 100 Hz to within 0.10 dB.
+
+## Noise
+
+![Input-referred noise, estimate](noise.png)
+
+The flat lines are the estimate of the chopped channel, which is white in the signal band because
+the OTA's flicker noise is moved to 5 kHz and cancelled. The curves are the OTA's own
+input-referred noise while it tracks, without chopping, for comparison. The estimate is `.noise` of
+the tracking channel folded by the track-and-hold transfer with the varactors' kT/C, because
+ngspice has no periodic noise analysis. The specification's 200 nV/rtHz applies to the high
+range. The low range's estimate is 157 nV/rtHz at tt, 208 at slow_cold and 170 at fast_hot,
+because its closed-loop gain is four times lower while the OTA's own noise stays.
 
 ## Output
 
-![High-range output for 1 mV at 100 Hz, tt, extracted core](channel_tt.png)
+![Output for 1 mV at 100 Hz in both ranges, tt, transistors](output_tt.png)
+
+Both records come from the channel bench at tt (transistors). The high range runs first, then
+RANGE falls and the low range runs after its reset, which shows at the start of its record. The
+input trace is the voltage at the pins, behind 10 kOhm a side, so it carries the chopper's charge
+kicks.
+
+## Model
+
+`model/escalo.sv` is a real-number SystemVerilog model of the channel for long records, run in
+Icarus. For an input v(t) sampled at the end of each track window (f_s = 10 kHz), the held
+differential level is
+
+    y[k] = G_b * k_rd * (A_cl * d * v(t_k) + (-1)^k * v_os) + n[k]
+    A_cl = (C_in / C_fb) / (1 + 1 / (A_0 * beta)),   beta = C_fb / (C_in + C_fb + C_p)
+    d = exp(-T / 2 / (R_ps * C_fb))
+
+It is held for one sample, filtered by the follower's pole f_lp and scaled by the follower's gain.
+n[k] is a seeded Gaussian whose density, referred to the input, is the noise estimate. The model
+holds no figure of the circuit. The model bench measures each parameter at its corner and writes
+them to a file that the model reads when it starts:
+
+| parameter | meaning | measured by | tt |
+|---|---|---|---|
+| a_0 | OTA DC gain | .ac of the front end and OTA, chopper static, at 0.5 Hz | 19,180 (85.7 dB) |
+| c_in | input capacitor | admittance at 5 kHz | 9.997 pF |
+| c_fb_hi, c_fb_lo | feedback capacitor of each range | admittance at 5 kHz | 100.1 fF, 400.0 fF |
+| c_p_hi, c_p_lo | summing-node capacitance | charge balance at the summing node at 5 kHz | 1.94 pF, 1.63 pF |
+| r_ps | pseudo-resistor | feedback conductance at 0.5 Hz | 0.99 TOhm |
+| g_b, k_rd | boost and read sharing | two 600 us runs of the demodulator with its followers, at +-50 mV | 1.937, 0.9992 |
+| g_follower, f_lp | follower gain and pole into 10 pF | .ac of the follower at the read level | 0.9955, 1.297 kHz |
+| v_n_hi, v_n_lo | input noise density | the noise estimate | 89.0, 157.0 nV/rtHz |
+| v_os | OTA offset at its output | .op of one fixed-seed mismatch sample of the OTA | 0.385 mV |
+
+At a corner without mismatch the bench still takes v_os from one fixed-seed sample, so the model's
+5 kHz ripple (ripple_mv in the model bench) is that of one mismatched OTA. Run the model at one
+corner with
+
+    signoff sim signoff/escalo.toml model --corner tt
+
+The run folder then holds `model_parameters.txt` and `model_gain.csv`.
+
+## Sequencer
+
+The sequencer (rtl/seq.sv) goes through the stock OpenROAD flow for sky130_fd_sc_hd with the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, a 6.25 us clock and a 60 um square die.
+`make flow` runs it and times the routed design in OpenSTA at each corner with a 5% derate.
+
+| figure | result |
+|---|---|
+| routing DRC and unrouted nets | 0 |
+| setup slack, slow and fast | 99.51 ns, 99.83 ns |
+| hold slack, slow and fast | 0.439 ns, 0.117 ns |
+
+The setup slacks are those of the 100 ns bound on the asynchronous inputs RST_N and RANGE into
+their synchronisers. Paths between registers have about 6.2 us of slack.
 
 ## Layout of the core
 
 The OTA and the demodulator are drawn by `layout/core.py` (`make layout`) and simulated from
-Magic's extraction, capacitance only, in every bench of the channel. The other blocks are still
+Magic's extraction, capacitance only, in every bench of the channel. The other blocks are
 schematics. Both cells are DRC clean in the kit's KLayout deck and in Magic, and match their
 schematics in netgen.
 

@@ -190,3 +190,20 @@ the same length, each Cgp plate drops straight to its own track, the held trunks
 pairs of bank mates, and the level-shift feeds have one shape. The held nodes now agree within
 0.08 fF to vss and within 0.22 fF in every paired coupling (extraction of 2026-12-23), and the
 channel at tt gives 0.039 mV of ripple and 52.0 dB of SINAD (`signoff sim`, 2026-12-23).
+
+## Read sharing of 1.003 from one demodulator run (model bench, tt)
+The first model bench took G_b and k_rd from one 600 us run of the demodulator in which the
+tracked level changed sign halfway. It read k_rd as 1.003, above one, which a passive charge
+share can't give. Cause: the follower's 10 pF output and the read nodes still carried the first
+half's level when the second half was read. Fix: two runs, one at each sign of the tracked level,
+each settled for two chop periods, and the slopes between them give G_b and k_rd (1.9374 and 0.9992
+at tt, `signoff sim` on 2026-12-23). The two runs cost about 1.5 CPU-s more.
+
+## DC steps read 2 dB low (dc_range, tt)
+The first linear-range run held each DC input for 0.5 ms and gave a small-signal gain of 43.4 dB,
+2 dB under the channel bench, with the output still moving by 65 mV over the last chop period of
+each step. Cause: the follower's pole into 10 pF is at about 1.3 kHz, and a 90 mV step of one output
+slews on the follower's 3 nA sink, so half a millisecond is too short. Fix: each step is held for
+1.2 ms and the steps are 0.5 mV (high range) and 2 mV (low range). The output then moves by under
+0.27 mV over the last chop period, and the small-signal gain is 45.63 dB at tt (`make dcrange` on
+2026-12-23).

@@ -1,23 +1,27 @@
 # Bench run times
 
-This file is written by `doc/runtime.py` from the run folders of the sign-off run of commit 1c5a23d on a clean clone (2026-12-23), whose `make test` took 7,960 CPU-s in all and 1,206 s of wall time on 8 cores.
-Each run is one single-threaded ngspice (or Python) process. The times are wall times, from
+This file is written by `doc/runtime.py` from the run folders of the sign-off run of commit 72dc2b8 on a clean clone (2026-12-23), whose `make test` took 7,618 CPU-s in all and 1,132 s of wall time on 8 cores.
+Each run is one single-threaded ngspice process, or a script that runs ngspice, Icarus or the
+OpenROAD flow's tools one at a time on one thread. The times are wall times, from
 the run's netlist to its last log, taken while the sign-off run shared the machine's cores
 among its runs, so they bound each run's CPU time from above. Mismatch samples and corners
 are given as a range.
 
 | bench | runs | seconds a run |
 |---|---|---|
-| channel | 3 (fast_hot, slow_cold, tt) | 821 to 977 |
-| cmrr | 5 (tt) | 504 to 535 |
-| dtpa | 6 (fast_hot, fast_hot_vdd_1.98, slow_cold, slow_cold_vdd_1.98, tt, tt_vdd_1.98) | 4 to 5 |
+| channel | 3 (fast_hot, slow_cold, tt) | 729 to 852 |
+| cmrr | 5 (tt) | 422 to 452 |
+| dtpa | 6 (fast_hot, fast_hot_vdd_1.98, slow_cold, slow_cold_vdd_1.98, tt, tt_vdd_1.98) | 4 to 6 |
+| flow | 1 (tt) | 89 |
 | meas | 1 (tt) | 1 |
-| noise | 3 (fast_hot, slow_cold, tt) | 3 to 4 |
-| offset | 10 (tt) | 134 to 155 |
-| powerup | 3 (fast_hot, slow_cold, tt) | 246 to 296 |
+| model | 3 (fast_hot, slow_cold, tt) | 129 to 147 |
+| model_gain | 3 (fast_hot, slow_cold, tt) | 7 to 8 |
+| noise | 3 (fast_hot, slow_cold, tt) | 3 |
+| offset | 10 (tt) | 124 to 142 |
+| powerup | 3 (fast_hot, slow_cold, tt) | 238 to 285 |
 | seq | 1 (tt) | 0 |
-| stab | 4 (fast_hot, fast_hot_vdd_1.62, slow_cold, tt) | 20 to 30 |
-| startup | 3 (fast_hot, slow_cold, tt) | 69 to 75 |
+| stab | 4 (fast_hot, fast_hot_vdd_1.62, slow_cold, tt) | 15 to 31 |
+| startup | 3 (fast_hot, slow_cold, tt) | 62 to 70 |
 
 ## What made the benches cheaper
 
@@ -50,3 +54,10 @@ a 6.5 ms record that was 12 ms (offset moved by under 0.01 uV and ripple by unde
 two samples above). The channel fits start 1 ms after each tone change and 2 ms after the range
 change, in a 38.5 ms record that was 41.5 ms (no gain moved by more than 0.002 dB). The cmrr fit
 keeps its 2 ms start, because a 1 ms start moved the figure by 3.5 dB.
+
+The model bench prints its own CPU time. In the sign-off run of commit 72dc2b8 its block
+simulations took 7.9 to 8.4 CPU-s, the model's runs 2.2 to 2.3 CPU-s and the transistor run 118 to
+136 CPU-s a corner. The transistor run fits half a period of its 100 Hz tone from 1 ms, in a 6 ms
+record, where a whole period needs 11 ms (222 to 258 CPU-s at tt). On one 11 ms run at tt the
+half-period fit read 45.569 dB against 45.556 dB over the whole period, against the 1 dB that the
+model's agreement allows. The flow bench runs every tool on one thread (NUM_CORES = 1).
