@@ -139,19 +139,7 @@ rinp inps inp 10k
 rinn mid inn 10k
 
 * chopper static in PH1, range set by the control script, bank A tracking
-vph1 ph1 0 {vdd}
-vph1b ph1b 0 0
-vph2 ph2 0 0
-vph2b ph2b 0 {vdd}
-vrng rng 0 {vdd}
-vrngb rngb 0 0
-vrstb rstb 0 {vdd}
-vpullb pullb 0 {vdd}
-{bank_a_tracking}
-xfront inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb pullb vcm vdd 0 front
-xota snp snn onp onn onp onn vcm vbn ibias vdd 0 ota
-xdemod onp onn dp dn trka trkab trkb trkbb rda rdab rdb rdbb bsta bstb vdd 0 demod
-
+{tracking_channel}
 * probes of the input capacitor and both feedback networks, held at a copy of vcm
 ecopy vcmcopy 0 vcm 0 1
 vcin_top cin_top vcmcopy dc 0 ac 1
@@ -337,7 +325,7 @@ def blocks(folder, env, buffer_level):
     vdd = float(env["SIGNOFF_VDD"])
     simulate(folder, "model_blocks", BLOCKS_DECK.format(
         header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd, half=vdd / 2,
-        bank_a_tracking=noise_bench.BANK_A_TRACKING.format(vdd=vdd), buffer_level=buffer_level,
+        tracking_channel=noise_bench.TRACKING_CHANNEL.format(vdd=vdd, rng=vdd, rngb=0), buffer_level=buffer_level,
         first_freq=SWEEP_START, fchop=FCHOP), "the front end, OTA and follower")
     sweep = read_raw(folder, "model_ac_sweep.raw")
     high = read_raw(folder, "model_ac_high.raw")

@@ -32,6 +32,21 @@ vbsta bsta 0 0
 vbstb bstb 0 0
 """
 
+# front end, OTA and demodulator with the chopper static in PH1 and bank A tracking, shared by the
+# noise deck and the model bench
+TRACKING_CHANNEL = """vph1 ph1 0 {vdd}
+vph1b ph1b 0 0
+vph2 ph2 0 0
+vph2b ph2b 0 {vdd}
+vrng rng 0 {rng}
+vrngb rngb 0 {rngb}
+vrstb rstb 0 {vdd}
+vpullb pullb 0 {vdd}
+""" + BANK_A_TRACKING + """xfront inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb pullb vcm vdd 0 front
+xota snp snn onp onn onp onn vcm vbn ibias vdd 0 ota
+xdemod onp onn dp dn trka trkab trkb trkbb rda rdab rdb rdbb bsta bstb vdd 0 demod
+"""
+
 DECK = """Escalo tracking-channel noise, range {range_name}
 .include {header}
 .include {netlist}
@@ -47,19 +62,7 @@ rinp inps inp 10k noisy=0
 rinn mid inn 10k noisy=0
 
 * chopper static in PH1, bank A tracking
-vph1 ph1 0 {vdd}
-vph1b ph1b 0 0
-vph2 ph2 0 0
-vph2b ph2b 0 {vdd}
-vrng rng 0 {rng}
-vrngb rngb 0 {rngb}
-vrstb rstb 0 {vdd}
-vpullb pullb 0 {vdd}
-{bank_a_tracking}
-xfront inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb pullb vcm vdd 0 front
-xota snp snn onp onn onp onn vcm vbn ibias vdd 0 ota
-xdemod onp onn dp dn trka trkab trkb trkbb rda rdab rdb rdbb bsta bstb vdd 0 demod
-
+{tracking_channel}
 .control
 set num_threads=1
 noise v(onp,onn) vdiff dec 20 10 10meg
@@ -120,8 +123,9 @@ def run_range(name, rng, folder, env):
     deck = os.path.join(folder, f"noise_{name}.sp")
     with open(deck, "w") as handle:
         handle.write(DECK.format(range_name=name, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-                                 vdd=vdd, half=vdd / 2, rng=rng * vdd, rngb=(1 - rng) * vdd, raw=raw,
-                                 bank_a_tracking=BANK_A_TRACKING.format(vdd=vdd)))
+                                 vdd=vdd, half=vdd / 2, raw=raw,
+                                 tracking_channel=TRACKING_CHANNEL.format(vdd=vdd, rng=rng * vdd,
+                                                                          rngb=(1 - rng) * vdd)))
 
     # run ngspice and refuse a run that did not finish
     print(f"noise: ngspice on the {name} range")
