@@ -7,6 +7,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+import plotting  # noqa: E402
+
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from escalo import rawfile  # noqa: E402
@@ -37,10 +39,7 @@ def main():
     axes[0, 0].set_ylabel("input (mV)")
     axes[1, 0].set_ylabel("output (mV)")
     figure.suptitle("1 mV peak differential at 100 Hz, tt, extracted core", fontsize=10)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.text(0.01, 0.01, f"from {label}", fontsize=7)
-    figure.savefig(target, dpi=80)
-    print(f"plot: wrote {target}")
+    plotting.save(figure, target, label)
 
 
 if __name__ == "__main__":

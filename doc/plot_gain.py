@@ -8,6 +8,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+import plotting  # noqa: E402
+
 CORNERS = {"tt": "C0", "slow_cold": "C1", "fast_hot": "C3"}
 RANGES = {"hi": "high range", "lo": "low range"}
 
@@ -41,10 +43,7 @@ def main():
     axis.set_title("Gain, 1 mV peak differential, real-number model", fontsize=10)
     axis.grid(which="both", alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.text(0.01, 0.01, f"from {label}", fontsize=7)
-    figure.savefig(target, dpi=80)
-    print(f"plot: wrote {target}")
+    plotting.save(figure, target, label)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+import plotting  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
@@ -58,10 +60,7 @@ def main():
     axis.set_title("Input-referred noise, estimate", fontsize=10)
     axis.grid(which="both", alpha=0.3)
     axis.legend(fontsize=6.5, ncol=2)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.text(0.01, 0.01, f"from {label}", fontsize=7)
-    figure.savefig(target, dpi=80)
-    print(f"plot: wrote {target}")
+    plotting.save(figure, target, label)
 
 
 if __name__ == "__main__":
