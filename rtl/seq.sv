@@ -6,12 +6,14 @@ module seq (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       range_in,
-  output logic [10:0] phase
+  input  logic       settle_in,
+  output logic [11:0] phase
 );
 
   logic [1:0] reset_sync;
   logic       local_rst_n;
   logic [1:0] range_sync;
+  logic [1:0] settle_sync;
   logic [4:0] count;
   logic [4:0] count_next;
   logic [1:0] periods_left;
@@ -20,9 +22,9 @@ module seq (
   logic       range_change;
   logic       rst_next;
 
-  logic chop, shut, trka, trkb, bsta, bstb, rda, rdb, rst, rng, pull;
+  logic chop, shut, trka, trkb, bsta, bstb, rda, rdb, rst, rng, pull, fast;
 
-  assign phase = {pull, rng, rst, rdb, rda, bstb, bsta, trkb, trka, shut, chop};
+  assign phase = {fast, pull, rng, rst, rdb, rda, bstb, bsta, trkb, trka, shut, chop};
 
   // synchronise reset release
   always_ff @(posedge clk or negedge rst_n)
@@ -39,6 +41,17 @@ module seq (
       range_sync <= 2'b11;
     else
       range_sync <= {range_sync[0], range_in};
+
+  // synchronise settle pin
+  // FAST is taken straight from the last flop. It follows SETTLE alone, never
+  // the reset periods or a range change.
+  always_ff @(posedge clk or negedge local_rst_n)
+    if (!local_rst_n)
+      settle_sync <= 2'b00;
+    else
+      settle_sync <= {settle_sync[0], settle_in};
+
+  assign fast = settle_sync[1];
 
   // decode next state
   assign count_next   = count + 5'd1;

@@ -5,15 +5,16 @@
 `timescale 1ns / 1ns
 
 module seq_cosim (
-  input  wire [2:0] pins,
-  output wire [10:0] phase
+  input  wire [3:0] pins,
+  output wire [11:0] phase
 );
 
-  // pins = {range_in, rst_n, clk}
+  // pins = {settle_in, range_in, rst_n, clk}
   seq sequencer (
     .clk(pins[0]),
     .rst_n(pins[1]),
     .range_in(pins[2]),
+    .settle_in(pins[3]),
     .phase(phase)
   );
 

@@ -5,13 +5,14 @@
 module tb_seq;
 
   localparam real PERIOD = 6250.0;
-  localparam logic [10:0] RESET_PHASE = 11'b111_0000_0011;
+  localparam logic [11:0] RESET_PHASE = 12'b0111_0000_0011;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       range_in = 1'b1;
+  logic       settle_in = 1'b0;
   logic       clock_on = 1'b0;
-  logic [10:0] phase;
+  logic [11:0] phase;
 
   integer errors = 0;
   integer unknowns = 0;
@@ -21,6 +22,7 @@ module tb_seq;
     .clk(clk),
     .rst_n(rst_n),
     .range_in(range_in),
+    .settle_in(settle_in),
     .phase(phase)
   );
 
@@ -36,13 +38,14 @@ module tb_seq;
   logic       model_rng = 1'b1;
   logic       model_held = 1'b1;
   logic       model_pull = 1'b1;
+  logic [1:0] model_settle = 2'b00;
 
   function automatic logic in_window(input integer c, input integer first, input integer last);
     return (c >= first) && (c <= last);
   endfunction
 
-  function automatic logic [10:0] expected_phase();
-    logic [10:0] bits;
+  function automatic logic [11:0] expected_phase();
+    logic [11:0] bits;
     if (model_held)
       return RESET_PHASE;
     bits[0] = in_window(model_c, 0, 15);
@@ -56,6 +59,7 @@ module tb_seq;
     bits[8] = model_rst;
     bits[9] = model_rng;
     bits[10] = model_pull;
+    bits[11] = model_settle[1];
     return bits;
   endfunction
 
@@ -70,6 +74,7 @@ module tb_seq;
       model_shut    = 1'b1;
       model_rng     = 1'b1;
       model_pull    = 1'b1;
+      model_settle  = 2'b00;
     end else if (model_release < 2) begin
       model_release = model_release + 1;
     end else begin
@@ -78,6 +83,7 @@ module tb_seq;
       was_rst     = model_rst;
       synced      = model_range[1];
       model_range = {model_range[0], range_in};
+      model_settle = {model_settle[0], settle_in};
       model_held  = 1'b0;
       model_c     = (model_c + 1) % 32;
       if (model_c == 0) begin
@@ -95,7 +101,7 @@ module tb_seq;
 
   // compare once per clock, mid cycle
   task automatic compare(input string where);
-    logic [10:0] want;
+    logic [11:0] want;
     checks = checks + 1;
     want = expected_phase();
     if (^phase === 1'bx) begin
@@ -116,6 +122,11 @@ module tb_seq;
   integer edge_count = 0;
 
   always @(posedge clk) edge_count = edge_count + 1;
+
+  // count FAST transitions apart from the model
+  integer fast_edges = 0;
+
+  always @(phase[11]) fast_edges = fast_edges + 1;
 
   task automatic expect_equal(input string what, input integer got, input integer want);
     if (got !== want) begin
@@ -167,12 +178,47 @@ module tb_seq;
     expect_equal({what, " pull clocks"}, edge_count - start, pull_want);
   endtask
 
+  // measure clocks until FAST reaches a level, giving up after 8
+  task automatic measure_fast(input string what, input logic level, input integer clocks_want);
+    integer start;
+    start = edge_count;
+    while (phase[11] !== level && edge_count - start <= 8)
+      @(phase[11] or posedge clk);
+    #1;
+    expect_equal({what, " FAST clocks"}, edge_count - start, clocks_want);
+  endtask
+
+  // require FAST at a level with no transition since a count
+  task automatic expect_fast(input string what, input integer edges_before, input logic level);
+    expect_equal({what, " FAST transitions"}, fast_edges - edges_before, 0);
+    if (phase[11] !== level) begin
+      errors = errors + 1;
+      $display("  %s: FAST is %b, want %b", what, phase[11], level);
+    end
+  endtask
+
   task automatic report(input string step);
     $display("%s done at %0t: %0d checks, %0d errors, %0d unknowns",
              step, $time, checks, errors, unknowns);
   endtask
 
+  task automatic finish_run();
+    $display("errors = %0d", errors);
+    $display("unknowns = %0d", unknowns);
+    $finish(0);
+  endtask
+
+  // Stop a run that waits for an edge that never comes, and count it as an error, so
+  // a missing edge fails here rather than as a time-out. The whole run is about 1500 clocks.
   initial begin
+    #(3000 * PERIOD);
+    errors = errors + 1;
+    $display("  run stopped after 3000 clocks, waiting for an edge");
+    finish_run();
+  end
+
+  initial begin
+    integer fast_before;
     $timeformat(-6, 3, " us", 0);
     $display("reset test with the clock stopped");
     #10 rst_n = 1'b0;
@@ -266,9 +312,89 @@ module tb_seq;
     run_edges(3 * 32);
     report("short range pulse");
 
-    $display("errors = %0d", errors);
-    $display("unknowns = %0d", unknowns);
-    $finish(0);
+    $display("SETTLE high in mid period, low one clock before c = 0");
+    run_to(12);
+    settle_in = 1'b1;
+    measure_fast("SETTLE rise", 1'b1, 2);
+    run_to(31);
+    settle_in = 1'b0;
+    measure_fast("SETTLE fall", 1'b0, 2);
+    report("settle");
+
+    $display("range change 0 to 1 with SETTLE low");
+    fast_before = fast_edges;
+    fork
+      measure_reset("range 0 to 1, SETTLE low", 1'b1, 32, 33);
+      begin
+        run_to(10);
+        range_in = 1'b1;
+        run_edges(3 * 32);
+      end
+    join
+    expect_fast("range 0 to 1, SETTLE low", fast_before, 1'b0);
+    report("range 0 to 1, SETTLE low");
+
+    $display("range change 1 to 0 with SETTLE high");
+    run_to(4);
+    settle_in = 1'b1;
+    measure_fast("SETTLE rise", 1'b1, 2);
+    fast_before = fast_edges;
+    fork
+      measure_reset("range 1 to 0, SETTLE high", 1'b1, 32, 33);
+      begin
+        run_to(31);
+        range_in = 1'b0;
+        run_edges(3 * 32);
+      end
+    join
+    expect_fast("range 1 to 0, SETTLE high", fast_before, 1'b1);
+    if (phase[9] !== 1'b0) begin
+      errors = errors + 1;
+      $display("  rng did not follow RANGE low with SETTLE high");
+    end
+    report("range 1 to 0, SETTLE high");
+
+    $display("reset pulsed with SETTLE high");
+    run_to(20);
+    #(PERIOD / 8);
+    rst_n = 1'b0;
+    #10;
+    compare("reset asserted, SETTLE high");
+    if (phase[11] !== 1'b0) begin
+      errors = errors + 1;
+      $display("  FAST did not fall with the reset");
+    end
+    run_edges(5);
+    fast_before = fast_edges;
+    rst_n = 1'b1;
+    fork
+      measure_reset("restart, SETTLE high", 1'b0, 66, 67);
+      measure_pull("restart, SETTLE high", 34);
+      measure_fast("restart, SETTLE high", 1'b1, 4);
+      run_edges(5 * 32);
+    join
+    expect_equal("restart, SETTLE high, FAST transitions", fast_edges - fast_before, 1);
+    report("reset, SETTLE high");
+
+    $display("reset pulsed with SETTLE low");
+    settle_in = 1'b0;
+    measure_fast("SETTLE fall", 1'b0, 2);
+    run_to(7);
+    rst_n = 1'b0;
+    #10;
+    compare("reset asserted, SETTLE low");
+    run_edges(3);
+    fast_before = fast_edges;
+    rst_n = 1'b1;
+    fork
+      measure_reset("restart, SETTLE low", 1'b0, 66, 67);
+      measure_pull("restart, SETTLE low", 34);
+      run_edges(5 * 32);
+    join
+    expect_fast("restart, SETTLE low", fast_before, 1'b0);
+    report("reset, SETTLE low");
+
+    finish_run();
   end
 
 endmodule
