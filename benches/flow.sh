@@ -104,6 +104,9 @@ for corner in slow fast typical; do
   setup[$corner]="$(only_match "^worst setup slack $number ns$" "$log")" || exit 1
   hold[$corner]="$(only_match "^worst hold slack $number ns$" "$log")" || exit 1
   power[$corner]="$(only_match '^total power ([0-9]+\.[0-9]+e[-+][0-9]+) W$' "$log")" || exit 1
+  only_match '^derates in force: (set_timing_derate -early 0\.9500, set_timing_derate -late 1\.0500)$' "$log" >/dev/null || exit 1
+  only_match '^derate measured: late (1\.0500) at [^ ]+, early 0\.9500 at [^ ]+$' "$log" >/dev/null || exit 1
+  echo "flow: derate at $corner is early 0.95 and late 1.05, set once by the SDC"
 done
 power_uw="$(awk -v watts="${power[typical]}" 'BEGIN { printf "%.4f", watts * 1e6 }')"
 

@@ -225,12 +225,13 @@ einn inns mid tone 0 -1
 rinp inps inp 10k
 rinn inns inn 10k
 
-* 160 kHz clock with 5 ns edges, reset released after 60 us, high range
+* 160 kHz clock with 5 ns edges, reset released after 60 us, high range, SETTLE low
 vclk clk 0 pulse(0 {vdd} 12u 5n 5n 3.12u 6.25u)
 vrstn rst_n 0 pwl(0 0 60u 0 60.005u {vdd})
 vrange range 0 pwl(0 0 10u {vdd})
+vsettle settle 0 0
 
-xdut vdd 0 inp inn outp outn ibias clk rst_n range escalo
+xdut vdd 0 inp inn outp outn ibias clk rst_n range settle escalo
 cloadp outp 0 10p
 cloadn outn 0 10p
 

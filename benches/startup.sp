@@ -13,8 +13,9 @@ rinn inns inn 10k
 vclk clk 0 pulse(0 {vdd} 12u 5n 5n 3.12u 6.25u)
 vrstn rst_n 0 pwl(0 0 60u 0 60.005u {vdd})
 vrange range 0 pwl(0 0 10u {vdd})
+vsettle settle 0 0
 
-xdut vdd 0 inp inn outp outn ibias clk rst_n range escalo
+xdut vdd 0 inp inn outp outn ibias clk rst_n range settle escalo
 cloadp outp 0 10p
 cloadn outn 0 10p
 

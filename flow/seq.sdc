@@ -16,9 +16,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Bound the asynchronous inputs
-# range_in and rst_n are not timed to clk and end on the synchronisers, so
-# they keep a 100 ns bound on their delay but no hold or removal check.
-set async_inputs [get_ports {range_in rst_n}]
+# range_in, settle_in and rst_n are not timed to clk and end on the
+# synchronisers, so they keep a 100 ns bound on their delay but no hold or
+# removal check.
+set async_inputs [get_ports {range_in settle_in rst_n}]
 set_input_delay 0 -clock clk $async_inputs
 set_max_delay 100 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs

@@ -18,8 +18,26 @@ link_design seq
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(FLOW_SPEF)
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
+
+# Require the SDC's 5% derate and no other
+# The SDC alone sets the derate. OpenSTA keeps the last value given, so the
+# constraints it holds are written out and read back.
+set handle [file tempfile written_sdc .sdc]
+close $handle
+write_sdc $written_sdc
+set channel [open $written_sdc]
+set derates {}
+foreach line [split [read $channel] "\n"] {
+  if {[string match "set_timing_derate*" $line]} {
+    lappend derates $line
+  }
+}
+close $channel
+file delete $written_sdc
+if {$derates ne {{set_timing_derate -early 0.9500} {set_timing_derate -late 1.0500}}} {
+  fail "derates in force are '$derates', not early 0.95 and late 1.05"
+}
+puts "derates in force: [join $derates {, }]"
 
 # Require every constraint to apply
 if {[check_setup -verbose] != 1} {
@@ -81,3 +99,40 @@ if {[llength $power] != 24} {
   fail "unexpected design_power result '$power'"
 }
 puts [format "total power %.6e W" [lindex $power 3]]
+
+# Measure the derate on one max and one min path
+# Each path's arrival is taken again with the derate removed. The ratio is
+# 1.05 (late) or 0.95 (early) only if the derate acts exactly once, and
+# nothing is timed after this step.
+proc first_endpoint {min_max} {
+  set path_end [lindex [find_timing_paths -path_delay $min_max -group_path_count 1] 0]
+  if {$path_end eq ""} {
+    fail "no $min_max path"
+  }
+  return [get_property [lindex [get_property $path_end points] end] pin]
+}
+
+proc arrival_at {pin min_max} {
+  set path_end [lindex [find_timing_paths -path_delay $min_max -to $pin -group_path_count 1] 0]
+  if {$path_end eq ""} {
+    fail "no $min_max path to [get_full_name $pin]"
+  }
+  set arrival [get_property [lindex [get_property $path_end points] end] arrival]
+  if {!([string is double -strict $arrival] && $arrival > 0)} {
+    fail "arrival '$arrival' at [get_full_name $pin]"
+  }
+  return $arrival
+}
+
+set late_pin [first_endpoint max]
+set early_pin [first_endpoint min]
+set late_derated [arrival_at $late_pin max]
+set early_derated [arrival_at $early_pin min]
+unset_timing_derate
+set late_ratio [expr {$late_derated / [arrival_at $late_pin max]}]
+set early_ratio [expr {$early_derated / [arrival_at $early_pin min]}]
+puts [format "derate measured: late %.4f at %s, early %.4f at %s" \
+  $late_ratio [get_full_name $late_pin] $early_ratio [get_full_name $early_pin]]
+if {abs($late_ratio - 1.05) > 1e-3 || abs($early_ratio - 0.95) > 1e-3} {
+  fail "measured derates are not 0.95 and 1.05"
+}

@@ -1,14 +1,15 @@
 * Switch drivers
 
-.subckt drivers clk rst_n range clk_i rst_n_i range_i
-+ d_chop d_shut d_trka d_trkb d_bsta d_bstb d_rda d_rdb d_rst d_rng d_pull
-+ ph1 ph1b ph2 ph2b trka trkab trkb trkbb bsta bstb rda rdab rdb rdbb rst rstb rng rngb pullb
+.subckt drivers clk rst_n range settle clk_i rst_n_i range_i settle_i
++ d_chop d_shut d_trka d_trkb d_bsta d_bstb d_rda d_rdb d_rst d_rng d_pull d_fast
++ ph1 ph1b ph2 ph2b trka trkab trkb trkbb bsta bstb rda rdab rdb rdbb rst rstb rng rngb pullb fast fastb
 + vdd vss
 
 * pin input buffers
 xclk_in clk vss vss vdd vdd clk_i sky130_fd_sc_hd__clkbuf_1
 xrst_in rst_n vss vss vdd vdd rst_n_i sky130_fd_sc_hd__buf_1
 xrange_in range vss vss vdd vdd range_i sky130_fd_sc_hd__buf_1
+xsettle_in settle vss vss vdd vdd settle_i sky130_fd_sc_hd__buf_1
 
 * chopper non-overlap latch
 xchop_inv d_chop vss vss vdd vdd chop_b sky130_fd_sc_hd__inv_1
@@ -53,6 +54,8 @@ xrst_out rstb vss vss vdd vdd rst sky130_fd_sc_hd__inv_1
 xrng_inv d_rng vss vss vdd vdd rngb sky130_fd_sc_hd__inv_1
 xrng_out rngb vss vss vdd vdd rng sky130_fd_sc_hd__inv_1
 xpull_inv d_pull vss vss vdd vdd pullb sky130_fd_sc_hd__inv_1
+xfast_inv d_fast vss vss vdd vdd fastb sky130_fd_sc_hd__inv_1
+xfast_out fastb vss vss vdd vdd fast sky130_fd_sc_hd__inv_1
 
 * boost lines, about 3 pF each
 * buf_2 rises in 6.4 ns (10 to 90%) at tt, where buf_1 takes 16 ns

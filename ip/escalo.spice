@@ -1,10 +1,12 @@
 * Escalo channel top level
 
-.subckt escalo vdd vss inp inn outp outn ibias clk rst_n range
+.subckt escalo vdd vss inp inn outp outn ibias clk rst_n range settle
 
 * pins, sequencer bits and switch drivers
-xdrivers clk rst_n range clk_i rst_n_i range_i d_chop d_shut d_trka d_trkb d_bsta d_bstb d_rda d_rdb d_rst d_rng d_pull
-+ ph1 ph1b ph2 ph2b trka trkab trkb trkbb bsta bstb rda rdab rdb rdbb rst rstb rng rngb pullb vdd vss drivers
+xdrivers clk rst_n range settle clk_i rst_n_i range_i settle_i
++ d_chop d_shut d_trka d_trkb d_bsta d_bstb d_rda d_rdb d_rst d_rng d_pull d_fast
++ ph1 ph1b ph2 ph2b trka trkab trkb trkbb bsta bstb rda rdab rdb rdbb rst rstb rng rngb pullb fast fastb
++ vdd vss drivers
 
 * sequencer in Icarus through d_cosim
 * The parser lowercases the vvp path, so the model gives a bare name and each bench links
@@ -16,15 +18,15 @@ xdrivers clk rst_n range clk_i rst_n_i range_i d_chop d_shut d_trka d_trkb d_bst
 .model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=3n t_fall=3n
 
 * pins to logic
-aseq_in [clk_i rst_n_i range_i] [seq_clk seq_rst_n seq_range] seq_adc
+aseq_in [clk_i rst_n_i range_i settle_i] [seq_clk seq_rst_n seq_range seq_settle] seq_adc
 
 * sequencer; d_cosim maps the first node of a list to the top bit of the vector
-aseq [seq_range seq_rst_n seq_clk]
-+ [seq_pull seq_rng seq_rst seq_rdb seq_rda seq_bstb seq_bsta seq_trkb seq_trka seq_shut seq_chop] seq_logic
+aseq [seq_settle seq_range seq_rst_n seq_clk]
++ [seq_fast seq_pull seq_rng seq_rst seq_rdb seq_rda seq_bstb seq_bsta seq_trkb seq_trka seq_shut seq_chop] seq_logic
 
 * logic to drivers
-aseq_out [seq_chop seq_shut seq_trka seq_trkb seq_bsta seq_bstb seq_rda seq_rdb seq_rst seq_rng seq_pull]
-+ [d_chop d_shut d_trka d_trkb d_bsta d_bstb d_rda d_rdb d_rst d_rng d_pull] seq_dac
+aseq_out [seq_chop seq_shut seq_trka seq_trkb seq_bsta seq_bstb seq_rda seq_rdb seq_rst seq_rng seq_pull seq_fast]
++ [d_chop d_shut d_trka d_trkb d_bsta d_bstb d_rda d_rdb d_rst d_rng d_pull d_fast] seq_dac
 
 * analog path
 xfront inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb pullb vcm vdd vss front
