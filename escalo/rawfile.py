@@ -130,7 +130,23 @@ def _read_plot(cursor):
     if not np.all(np.isfinite(data)):
         row, column = np.argwhere(~np.isfinite(data))[0]
         cursor.fail(f"non-finite value in '{names[row]}' at point {column}")
+    _check_scale(cursor, names[0], types[0], data[0].real)
     return Plot(header["title"], header["plotname"], names, types, data, is_complex)
+
+
+def _check_scale(cursor, name, kind, scale):
+    """Refuse a time or frequency scale that does not increase at every point.
+
+    A DC sweep may run downwards and an operating point has one point, so other scales pass.
+    """
+    if kind not in ("time", "frequency"):
+        return
+    steps = np.diff(scale)
+    if np.any(steps <= 0):
+        point = int(np.nonzero(steps <= 0)[0][0]) + 1
+        cursor.fail(f"{name} does not increase at point {point} ({scale[point - 1]:g} to {scale[point]:g})")
+    if kind == "frequency" and scale[0] < 0:
+        cursor.fail(f"{name} starts at {scale[0]:g}, below zero")
 
 
 def _read_header(cursor):
@@ -188,8 +204,12 @@ def _read_binary(cursor, variables, points, is_complex):
     values = np.frombuffer(cursor.blob, dtype="<f8", count=width * variables * points, offset=cursor.position)
     cursor.position += size
 
+    # Set the parts apart, because x + 1j * nan is nan in its real part as well.
     if is_complex:
-        values = values[0::2] + 1j * values[1::2]
+        pairs = values
+        values = np.empty(variables * points, dtype=complex)
+        values.real = pairs[0::2]
+        values.imag = pairs[1::2]
     return values.reshape(points, variables).T.copy()
 
 

@@ -74,6 +74,13 @@ def test_ac_is_complex(spice_raw):
     np.testing.assert_allclose(binary["v(out)"] / binary["v(in)"], expected, rtol=1e-9)
 
 
+def test_dc_sweep_may_run_downwards(spice_raw):
+    plot = rawfile.read(spice_raw / "divider_dc.raw")
+    assert plot.plotname == "DC transfer characteristic"
+    np.testing.assert_allclose(plot.scale, np.linspace(1, -1, 9), atol=1e-12)
+    np.testing.assert_allclose(plot["v(out)"], plot["v(in)"] / 2, atol=1e-12)
+
+
 def test_missing_file(tmp_path):
     with pytest.raises(RawFileError):
         rawfile.read(tmp_path / "absent.raw")
@@ -100,6 +107,23 @@ def _set_nan(blob, value_index):
     return blob[:start] + NAN_BYTES + blob[start + 8:]
 
 
+def _invert_halfway(blob, count=64):
+    """Invert count bytes (whole values) in the middle of the last plot's binary data."""
+    start = _data_offset(blob)
+    first = start + 8 * ((len(blob) - start) // 16 - count // 16)
+    inverted = bytes(byte ^ 0xFF for byte in blob[first:first + count])
+    return blob[:first] + inverted + blob[first + count:]
+
+
+def _swap_values(blob, first, second):
+    """Swap two 8-byte values of the last plot's binary data, counted from its start."""
+    start = _data_offset(blob)
+    values = [blob[start + 8 * index:start + 8 * index + 8] for index in (first, second)]
+    for index, value in zip((first, second), values[::-1]):
+        blob = blob[:start + 8 * index] + value + blob[start + 8 * index + 8:]
+    return blob
+
+
 def _count_points(data, change):
     text = data if isinstance(data, str) else data.decode("latin-1")
     points = int(text[text.rindex("No. Points:"):].split("\n")[0].split(":")[1])
@@ -115,6 +139,10 @@ def _edit_values(text, offset, edit):
 
 
 # damage, expected reason
+# What the reader still cannot see: garbled bytes that miss the scale and leave every value finite
+# (an output of 15 V on a 1.8 V supply reads as a voltage, since the reader knows no supply), and
+# garbled low-order bytes of the scale that keep it increasing. Only a bench's own limits or
+# fits can catch those.
 BINARY_DAMAGE = {
     "cut_last_bytes": (lambda blob: blob[:-3], "truncated"),
     "cut_in_half": (lambda blob: blob[: len(blob) // 2], "truncated"),
@@ -155,6 +183,9 @@ BINARY_DAMAGE = {
     "one_less_point": (lambda blob: _count_points(blob, -1), "not another plot"),
     "nan_in_v_out": (lambda blob: _set_nan(blob, 4 * 100 + 2), r"non-finite value in 'v\(out\)' at point 100"),
     "nan_in_scale": (lambda blob: _set_nan(blob, 4 * 7), "non-finite value in 'time' at point 7"),
+    # Inverted bytes leave every value finite and the file whole, and turn a time of a few ms into
+    # minus several thousand seconds, so only the scale's order shows the damage.
+    "inverted_64_bytes_halfway": (_invert_halfway, "time does not increase at point"),
     "bytes_after_data": (lambda blob: blob + b"\x00\x01\x02\x03", "4 bytes after plot 2"),
     "text_after_data": (lambda blob: blob + b"garbage\n", "not another plot"),
 }
@@ -223,7 +254,9 @@ def test_damaged_ac(spice_raw, tmp_path):
     copies = {
         "cut.raw": (blob[:-8], "truncated"),
         "nan_imaginary.raw": (_set_nan(blob, 2 * (3 * 20 + 2) + 1), r"non-finite value in 'v\(out\)' at point 20"),
-        "real_flag.raw": (blob.replace(b"Flags: complex", b"Flags: real"), "not another plot"),
+        "real_flag.raw": (blob.replace(b"Flags: complex", b"Flags: real"), "frequency does not increase"),
+        "inverted_64_bytes.raw": (_invert_halfway(blob), r"non-finite value in 'v\(in\)' at point 20"),
+        "frequencies_swapped.raw": (_swap_values(blob, 2 * 3 * 5, 2 * 3 * 6), "frequency does not increase at point 6"),
         "half_complex.raw": (half_complex.encode(), "unparsed value"),
     }
 
