@@ -96,7 +96,7 @@ def test_offset_makes_a_chop_ripple(binary, tmp_path):
     # (4 / pi) times that amplitude, sits at f_chop, where ripple_peak reads, and the follower's pole
     # scales it by |H(f_chop)|. The square wave is itself the zero-order hold, so no sinc enters.
     # ripple_peak interpolates the record linearly, which costs sinc^2 of f_chop over the record's
-    # rate: 5% at 4 points a held sample, 0.03% at 16 (1.0003 of the figure in a run of this test).
+    # rate: 5% at 4 points a held sample, 0.03% at 16 (0.9997 of the figure in a run of this test).
     v_os = 1e-3
     status, log, record = run_model(binary, tmp_path, dict(PARAMETERS, v_os=v_os), frequency=100.0,
                                     points_per_hold=16)
