@@ -12,9 +12,11 @@ FCHOP = 5e3
 FSIG = 100.0
 
 # The two banks of an output are read in turn, so the buffer sees a held sequence at twice the
-# chopping rate, and it never sees a tracking varactor, so the output's tracking duty is zero.
+# chopping rate, and it never sees a tracking varactor.
 HOLD_RATE = 2 * FCHOP
-OUTPUT_DUTY = 0.0
+
+# band of the tracking gain's flat top, between the pseudo-resistor's corner and the loop's bandwidth
+SETTLED_BAND = (20.0, 1e3)
 
 # held node's capacitance is read at this frequency, far above the 1 GOhm feed's corner
 CAP_FREQ = 100e3
@@ -136,24 +138,30 @@ def run_range(name, rng, folder, env):
 
 
 def estimate(plot, temp_c, track_cap):
-    """Input-referred density (V/rtHz) at FSIG, and the figures behind it."""
+    """Input-referred density (V/rtHz) at FSIG, the settled gain and the fold over S(FCHOP)."""
     freq = plot.scale
     onoise = np.abs(plot["onoise_spectrum"])
     inoise = np.abs(plot["inoise_spectrum"])
 
-    # the chopped signal sits at FCHOP, where the output density is taken as white
-    gain = np.interp(FCHOP, freq, onoise / inoise)
-    white = np.interp(FCHOP, freq, onoise) ** 2
+    # The held level at the end of the track window is the settled step of the chopped input, so the
+    # noise is referred by the gain of the flat band, where neither the pseudo-resistor's high-pass
+    # (a corner of a few Hz) nor the loop's bandwidth (10 kHz or more) takes anything. That band's
+    # highest point stands for it, since both sides only lower the gain.
+    flat = (freq >= SETTLED_BAND[0]) & (freq <= SETTLED_BAND[1])
+    if not flat.any():
+        raise SystemExit(f"noise: the sweep has no point from {SETTLED_BAND[0]:g} to {SETTLED_BAND[1]:g} Hz")
+    gain = np.max(onoise[flat] / inoise[flat])
 
-    # noise bandwidth above FCHOP / 2, where the OTA's own flicker noise is cancelled by the demodulator
-    band = freq >= FCHOP / 2
-    bandwidth = np.trapezoid(onoise[band] ** 2, freq[band]) / white
+    # OTA output noise sampled at twice the chopping rate, demodulated and held
+    psd = onoise**2
+    held = noise.held_psd(freq, psd, FSIG, HOLD_RATE)
+    fold = noise.odd_harmonic_sum(freq, psd, FSIG, HOLD_RATE) / np.interp(FCHOP, freq, psd)
 
     # both varactors of a differential sample add their kT/C
     ktc = 2 * noise.ktc_psd(temp_c, track_cap, HOLD_RATE)
 
-    density = noise.input_referred(white, bandwidth, FSIG, HOLD_RATE, OUTPUT_DUTY, ktc, gain)
-    return density, gain, bandwidth
+    density = noise.input_referred(held, ktc, gain)
+    return density, gain, fold
 
 
 def main():
@@ -167,10 +175,10 @@ def main():
     densities = {}
     for name, rng in (("high", 1), ("low", 0)):
         plot = run_range(name, rng, folder, env)
-        density, gain, bandwidth = estimate(plot, temp_c, cap)
+        density, gain, fold = estimate(plot, temp_c, cap)
         densities[name] = density
-        print(f"noise: {name} range, gain {20 * np.log10(gain):.2f} dB at 5 kHz, "
-              f"noise bandwidth {bandwidth / 1e3:.1f} kHz, {1e9 * density:.1f} nV/rtHz")
+        print(f"noise: {name} range, settled gain {20 * np.log10(gain):.2f} dB, "
+              f"{fold:.2f} times S(5 kHz) folded, {1e9 * density:.1f} nV/rtHz")
 
     print("noise: estimate from .noise with track-and-hold folding, not a periodic noise analysis")
     print(f"vn_nv = {1e9 * densities['high']:.4g}")

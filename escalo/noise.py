@@ -6,36 +6,46 @@ BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
 
-def th_transfer(f, fchop, d, h):
-    """Output over input noise PSD of the track-and-hold, a plain ratio.
+def _spectrum(freq, psd):
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if freq.ndim != 1 or freq.shape != psd.shape or len(freq) < 2:
+        raise ValueError("frequency and PSD must be equal 1-D arrays of two points or more")
+    if not freq[0] > 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequency must be positive and increasing")
+    if not np.all(np.isfinite(psd)) or np.any(psd <= 0):
+        raise ValueError("PSD must be finite and positive")
+    return freq, psd
 
-    f and fchop are in Hz with 0 <= f <= fchop / 2, d is the tracking duty cycle (0 to 1) and h
-    the number of chopper harmonics inside the input noise bandwidth.
+
+def odd_harmonic_sum(freq, psd, f, rate):
+    """One-sided PSD at f (V^2/Hz) of a node sampled at rate and demodulated by (-1)^k.
+
+    psd is the node's one-sided PSD over freq (Hz, increasing), read between its points on a log-log
+    scale. The demodulation moves every alias f - rate / 2 - n rate to f, so the sum takes psd at
+    |f - rate / 2 - n rate| for every whole n whose alias lies inside freq: near f = 0 these are the
+    odd harmonics of rate / 2. The spectrum must reach down to the first alias and up to at least
+    ten times rate, and what lies above its end is left out.
     """
-    f = np.asarray(f, dtype=float)
-    if not 0 <= d <= 1:
-        raise ValueError(f"duty cycle {d} is outside 0 to 1")
-    if h != int(h) or h < 0:
-        raise ValueError(f"harmonic count {h} must be a whole number of 0 or more")
-    if not fchop > 0 or np.any(f < 0) or np.any(f > fchop / 2):
-        raise ValueError("frequency must lie in 0 to fchop / 2")
+    freq, psd = _spectrum(freq, psd)
+    if not rate > 0 or not 0 <= f < rate / 2:
+        raise ValueError("rate must be positive and f must lie in 0 to rate / 2")
+    if freq[0] > rate / 2 - f or freq[-1] < 10 * rate:
+        raise ValueError(f"spectrum from {freq[0]:g} to {freq[-1]:g} Hz does not cover the aliases of {rate:g} Hz")
 
-    # The Capacitively Coupled Chopper Stabilized Amplifier with a DTPA based Demodulator, Sec. IV, eq. 4.
-    # The sinc is the normalised one, sin(pi x) / (pi x), which makes a track-only circuit (d = 1) pass
-    # its input unchanged.
-    tracked = d**2 * (1 + 2 * sum(np.sinc(n * d) ** 2 for n in range(1, int(h) + 1)))
-    held = (1 - d**2) * (1 + 2 * h) * np.sinc((1 - d) * f / fchop) ** 2
-    return tracked + held
+    # every alias inside the spectrum, both signs of n
+    most = int(np.floor(freq[-1] / rate)) + 1
+    aliases = np.abs(f - rate / 2 - rate * np.arange(-most, most + 1))
+    aliases = aliases[(aliases >= freq[0]) & (aliases <= freq[-1])]
+    return float(np.sum(10 ** np.interp(np.log10(aliases), np.log10(freq), np.log10(psd))))
 
 
-def folded_psd(psd_white, bandwidth, f, fchop, d):
-    """Noise PSD after the track-and-hold, in the unit of psd_white (V^2/Hz).
+def held_psd(freq, psd, f, rate):
+    """One-sided PSD at f (V^2/Hz) of the demodulated samples, each held for 1 / rate.
 
-    psd_white is the white input PSD over bandwidth (Hz), and h is the nearest whole number to
-    bandwidth / fchop. f and fchop are in Hz, d is the tracking duty cycle.
+    The zero-order hold shapes the aliased sum by sinc^2(f / rate).
     """
-    harmonics = int(np.floor(bandwidth / fchop + 0.5))
-    return psd_white * th_transfer(f, fchop, d, harmonics)
+    return odd_harmonic_sum(freq, psd, f, rate) * np.sinc(f / rate) ** 2
 
 
 def ktc_psd(temp_c, cap, fs):
@@ -50,12 +60,14 @@ def ktc_psd(temp_c, cap, fs):
     return 2 * BOLTZMANN * kelvin / (cap * fs)
 
 
-def input_referred(psd_white, bandwidth, f, fchop, d, ktc, gain):
+def input_referred(held, ktc, gain):
     """Input-referred noise density in V/rtHz.
 
-    psd_white (V^2/Hz, white over bandwidth in Hz) and ktc (V^2/Hz) are taken at the
-    demodulator input, and gain is the voltage gain from the channel input to that node.
+    held and ktc (V^2/Hz) are taken at the demodulator's held nodes, and gain is the voltage gain
+    from the channel input to them.
     """
     if not gain > 0:
         raise ValueError(f"gain must be positive, not {gain}")
-    return np.sqrt(folded_psd(psd_white, bandwidth, f, fchop, d) + ktc) / gain
+    if not held >= 0 or not ktc >= 0:
+        raise ValueError("noise PSDs must not be negative")
+    return np.sqrt(held + ktc) / gain

@@ -5,36 +5,49 @@ import pytest
 
 from escalo import noise
 
-CHOP_HZ = 5e3
+RATE = 10e3
+WHITE = 4e-16
 
 
-@pytest.mark.parametrize("harmonics", [0, 1, 4])
-def test_track_only_passes_noise(harmonics):
-    f = np.array([0.0, 100.0, 1e3, CHOP_HZ / 2])
-    np.testing.assert_allclose(noise.th_transfer(f, CHOP_HZ, 1.0, harmonics), 1.0, rtol=1e-12)
+def log_grid(first, last, per_decade):
+    return np.logspace(np.log10(first), np.log10(last), int(round(per_decade * np.log10(last / first))) + 1)
 
 
-def test_hold_only_folds_every_harmonic():
-    # d = 0, h = 3 gives 7 sinc^2(f / fchop), and sinc^2(1/2) = 4 / pi^2 = 0.405285
-    assert noise.th_transfer(0.0, CHOP_HZ, 0.0, 3) == pytest.approx(7.0, rel=1e-12)
-    assert noise.th_transfer(CHOP_HZ / 2, CHOP_HZ, 0.0, 3) == pytest.approx(2.836993, rel=1e-6)
+def lorentzian_sum(f, corner, offset):
+    """Closed form of the sum over every whole n of 1 / (1 + ((f - offset - n RATE) / corner)^2)."""
+    a = corner / RATE
+    return np.pi * a * np.sinh(2 * np.pi * a) / (np.cosh(2 * np.pi * a) - np.cos(2 * np.pi * (f - offset) / RATE))
 
 
-def test_no_harmonics():
-    # h = 0 gives d^2 + (1 - d^2) sinc^2((1 - d) f / fchop), and sinc^2(1/4) = 0.810569
-    assert noise.th_transfer(0.0, CHOP_HZ, 0.5, 0) == pytest.approx(1.0, rel=1e-12)
-    assert noise.th_transfer(CHOP_HZ / 2, CHOP_HZ, 0.5, 0) == pytest.approx(0.857927, rel=1e-6)
+def test_white_noise_folds_once_per_odd_harmonic_and_sign():
+    # aliases at 4.9, 5.1, 14.9, 15.1, ... 95.1 kHz: 20 of them under 100 kHz
+    freq = log_grid(10, 100e3, 20)
+    psd = np.full_like(freq, WHITE)
+    print("white noise to 100 kHz, sampled at 10 kHz")
+    assert noise.odd_harmonic_sum(freq, psd, 100.0, RATE) == pytest.approx(20 * WHITE, rel=1e-12, abs=0)
+    assert noise.odd_harmonic_sum(freq, psd, 0.0, RATE) == pytest.approx(20 * WHITE, rel=1e-12, abs=0)
 
 
-def test_half_duty_one_harmonic():
-    # 0.25 (1 + 2 sinc^2(1/2)) + 0.75 * 3 = 0.452642 + 2.25
-    assert noise.th_transfer(0.0, CHOP_HZ, 0.5, 1) == pytest.approx(2.702642, rel=1e-6)
+def test_a_single_pole_spectrum_takes_the_odd_harmonics():
+    # A 3 kHz pole gives 0.695 of its low-frequency level near f = 0 summed over the odd harmonics
+    # of 5 kHz, and 1.28 over the even ones (the multiples of 10 kHz), so a wrong set is seen.
+    freq = log_grid(1, 1e9, 200)
+    corner = 3e3
+    psd = WHITE / (1 + (freq / corner) ** 2)
+    for f in (100.0, 1e3):
+        odd = lorentzian_sum(f, corner, RATE / 2)
+        even = lorentzian_sum(f, corner, 0.0)
+        print(f"pole at 3 kHz, f = {f:g} Hz: odd {odd:.4f}, even {even:.4f}")
+        assert abs(odd / even - 1) > 0.3
+        assert noise.odd_harmonic_sum(freq, psd, f, RATE) == pytest.approx(WHITE * odd, rel=1e-3, abs=0)
 
 
-def test_folded_psd_takes_the_nearest_harmonic_count():
-    # 16 kHz over 5 kHz rounds to h = 3 and 18 kHz to h = 4
-    assert noise.folded_psd(4e-16, 16e3, 0.0, CHOP_HZ, 0.0) == pytest.approx(2.8e-15, rel=1e-12, abs=0)
-    assert noise.folded_psd(4e-16, 18e3, 0.0, CHOP_HZ, 0.0) == pytest.approx(3.6e-15, rel=1e-12, abs=0)
+def test_hold_shapes_the_sum():
+    # at f = 2.5 kHz the aliases sit at 2.5 + 5 k kHz, 20 under 100 kHz, and sinc^2(1/4) = 0.810569
+    freq = log_grid(10, 100e3, 20)
+    psd = np.full_like(freq, WHITE)
+    assert noise.held_psd(freq, psd, 2.5e3, RATE) == pytest.approx(20 * 0.810569 * WHITE, rel=1e-6, abs=0)
+    assert noise.held_psd(freq, psd, 100.0, RATE) == pytest.approx(20 * np.sinc(0.01) ** 2 * WHITE, rel=1e-12, abs=0)
 
 
 def test_ktc_hand_figure():
@@ -43,17 +56,28 @@ def test_ktc_hand_figure():
 
 
 def test_input_referred():
-    # track only, so sqrt(1e-14 + 3e-14) / 100
-    density = noise.input_referred(1e-14, 16e3, 100.0, CHOP_HZ, 1.0, 3e-14, 100.0)
-    assert density == pytest.approx(2e-9, rel=1e-12, abs=0)
+    # sqrt(1e-14 + 3e-14) / 100
+    assert noise.input_referred(1e-14, 3e-14, 100.0) == pytest.approx(2e-9, rel=1e-12, abs=0)
 
 
-def test_out_of_range_raises():
+def test_bad_spectra_and_ranges_raise():
+    freq = log_grid(10, 100e3, 20)
+    psd = np.full_like(freq, WHITE)
+    bad = {
+        "short of ten times the rate": (freq[freq <= 50e3], psd[freq <= 50e3], 100.0),
+        "starting above the first alias": (freq[freq >= 6e3], psd[freq >= 6e3], 100.0),
+        "frequency decreasing": (freq[::-1], psd, 100.0),
+        "lengths unequal": (freq, psd[:-1], 100.0),
+        "negative PSD": (freq, -psd, 100.0),
+        "NaN in the PSD": (freq, np.where(freq > 1e3, np.nan, psd), 100.0),
+        "f above rate / 2": (freq, psd, 0.6 * RATE),
+        "f below zero": (freq, psd, -1.0),
+    }
+    for name, (frequencies, values, f) in bad.items():
+        print(f"refused: {name}")
+        with pytest.raises(ValueError):
+            noise.odd_harmonic_sum(frequencies, values, f, RATE)
     with pytest.raises(ValueError):
-        noise.th_transfer(0.0, CHOP_HZ, 1.2, 1)
-    with pytest.raises(ValueError):
-        noise.th_transfer(0.0, CHOP_HZ, 0.5, -1)
-    with pytest.raises(ValueError):
-        noise.th_transfer(0.6 * CHOP_HZ, CHOP_HZ, 0.5, 1)
+        noise.input_referred(1e-14, 3e-14, 0.0)
     with pytest.raises(ValueError):
         noise.ktc_psd(27.0, 0.0, 10e3)
