@@ -42,6 +42,67 @@ def limits(paths):
     return rows
 
 
+def instances(path, seen=None):
+    """Subcircuit names that a deck instantiates, in itself and in the project files it includes."""
+    seen = set() if seen is None else seen
+    if path in seen or not os.path.exists(path):
+        return set()
+    seen.add(path)
+    with open(path) as handle:
+        text = handle.read().replace("\n+", " ")
+    names = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".include" and len(fields) > 1:
+            names |= instances(fields[1].strip("'\""), seen)
+        elif fields[0][0].lower() == "x":
+            plain = [field for field in fields[1:] if "=" not in field]
+            if plain:
+                names.add(plain[-1].lower())
+    return names
+
+
+def blocks(paths, known):
+    """Bench name to (extracted, schematic) blocks, from the cells and layouts of a configuration.
+
+    A deck may include a block that its configuration does not list (a schematic around a drawn
+    cell), so every name in known counts as a block too.
+    """
+    config = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            loaded = tomllib.load(handle)
+        for key, value in loaded.items():
+            config[key] = config.get(key, []) + value if isinstance(value, list) else value
+    library = config.get("library", {})
+    cells = set(library.get("cells", []))
+    if "layout" in library:
+        drawn = set(cells)
+    else:
+        drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+
+    found = {}
+    for bench in config.get("bench", []):
+        if "deck" in bench:
+            used = instances(bench["deck"]) & (cells | known)
+        else:
+            listed = bench.get("cell", [])
+            used = set([listed] if isinstance(listed, str) else listed)
+        found[bench["name"]] = (sorted(used & drawn), sorted(used - drawn))
+    return found
+
+
+def netlist_of(extracted, schematic):
+    parts = []
+    if extracted:
+        parts.append("extracted " + ", ".join(extracted))
+    if schematic:
+        parts.append("schematic " + ", ".join(schematic))
+    return "; ".join(parts) or "no circuit"
+
+
 def bound(low, high):
     if low is not None and high is not None:
         return f"{low:g} to {high:g}"
@@ -58,23 +119,31 @@ def main():
     # rows of every configuration, and their values by corner; a mismatch run gives one a sample
     specs = {}
     values = collections.defaultdict(lambda: collections.defaultdict(list))
-    netlists = collections.defaultdict(set)
+    netlists = {}
+    with open(sources[0].split(":")[0], "rb") as handle:
+        known = set(tomllib.load(handle)["library"]["cells"])
     for source in sources:
         config, values_path = source.split(":")
         name = os.path.basename(config).removesuffix(".toml")
         prefix = "" if name == "escalo" else name + "."
         paths = (["signoff/escalo.limits.toml"] if name == "escalo" else []) + [config]
-        specs.update({prefix + row: spec for row, spec in limits(paths).items()})
+        rows = limits(paths)
+        specs.update({prefix + row: spec for row, spec in rows.items()})
+
+        # blocks of each row's bench, drawn ones as their extraction
+        benches = blocks(paths, known)
+        for row, spec in rows.items():
+            netlists[prefix + row] = netlist_of(*benches[spec[5]]) if spec[5] in benches else "not built"
+
         with open(values_path) as handle:
             for record in csv.DictReader(handle):
                 corner = record["where"].split()[0]
                 values[prefix + record["row"]][corner].append(float(record["value"]))
-                netlists[prefix + record["row"]].add(record["netlist"])
 
     lines = [
         "<!-- Written by doc/datasheet.py from the values of " + label + "; edit the generator, not this table. -->",
         "",
-        "| row | about | limit | tt | slow_cold | fast_hot | unit | source | netlist (signoff's label) |",
+        "| row | about | limit | tt | slow_cold | fast_hot | unit | source | blocks simulated |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for name, (low, high, unit, about, stretch, bench) in specs.items():
@@ -90,7 +159,7 @@ def main():
         if not any(cells):
             cells = ["no value", "", ""]
         kind = " (stretch)" if stretch else ""
-        netlist = ", ".join(sorted(netlists.get(name, []))) or "not built"
+        netlist = netlists[name]
         lines.append(f"| {name}{kind} | {about} | {bound(low, high)} | " + " | ".join(cells)
                      + f" | {unit} | {SOURCES[bench]} | {netlist} |")
     with open(target, "w") as handle:
