@@ -13,14 +13,20 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, BENCHES)
 
 import noise as noise_bench  # noqa: E402
-from escalo import rawfile, sine, spice  # noqa: E402
+from escalo import edges, rawfile, sine, spice  # noqa: E402
 
-# sequencer timing: 160 kHz clock, 32 clocks a chop period, bank A's track window ends at c = 15
-# and its read opens at c = 17
+# bench clock of 160 kHz, which the sequencer divides by 32
 CLOCK_PERIOD = 6.25e-6
 FCHOP = 1 / (32 * CLOCK_PERIOD)
-TRACK_END = 15 * CLOCK_PERIOD
-READ_DELAY = 2 * CLOCK_PERIOD
+
+# Sequencer pins with their bench sources, and its phase bits, each least significant first as
+# rtl/seq_cosim.sv packs them. The bridges of the demodulator's run are written from these two.
+SEQUENCER_PINS = {
+    "clk": "pulse(0 {vdd} 12u 5n 5n 3.12u 6.25u)",
+    "rst_n": "pwl(0 0 20u 0 20.005u {vdd})",
+    "range": "pwl(0 0 10u {vdd})",
+}
+SEQUENCER_PHASES = ("chop", "shut", "trka", "trkb", "bsta", "bstb", "rda", "rdb", "rst", "rng", "pull")
 
 # tones of the sweep, 1 mV peak differential
 TONES = (0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 150.0, 200.0, 500.0, 1000.0, 2000.0)
@@ -48,8 +54,11 @@ NOISE_BAND = (20.0, 200.0)
 # over the whole period, far inside the 1 dB that the agreement allows.
 TRANSISTOR_FIT_START = 1e-3
 
-# the tracked level of the demodulator run, per side
+# the tracked level of the demodulator run, per side, and the run's length
+# The sequencer leaves its reset 31 us in, bank A's third read closes at 624.5 us with its levels
+# settled, and the chopper bit's next rise at 630.75 us gives the period.
 TRACK_SWING = 0.05
+DEMOD_STOP = 650e-6
 
 # lowest point of the .ac sweep, where the OTA's gain and the pseudo-resistor are read
 SWEEP_START = 0.5
@@ -73,21 +82,22 @@ PLAUSIBLE = {
 }
 PLAUSIBLE_GAIN_DB = (20.0, 60.0)
 
-DEMOD_DECK = """Escalo model parameters: demodulator boost and read sharing
+DEMOD_DECK = """Escalo model parameters: demodulator boost and read sharing, {sign} tracked level
 .include {header}
 .include {netlist}
-.param tclk={clock_period} tedge=5n tchop={{32*tclk}} swing={swing}
 
-vsupply vdd 0 {vdd}
+* 10 us supply ramp from zero, so the drivers' non-overlap latches start from a defined state
+vsupply vdd 0 pwl(0 0 10u {vdd})
 ibias ibias 0 100n
 
 * OTA in unity feedback for vcm and the followers' bias
 xota onn0 onp0 onp0 onn0 onp0 onn0 vcm vbn ibias vdd 0 ota
 
-* tracked levels vcm +- swing, swapped at each chopper edge as the OTA output is for a DC input
-vchop chop 0 pulse(1 -1 {{16*tclk}} {{tedge}} {{tedge}} {{16*tclk-tedge}} {{tchop}})
-etrackp otap vcm chop 0 {{swing}}
-etrackn otan vcm chop 0 {{-swing}}
+* tracked levels vcm +- swing, swapped by the sequencer's chopper bit as the OTA output is for a DC input
+etrackp trackp vcm d_chop 0 {{2*{swing}/{vdd}}}
+vshiftp otap trackp dc {{-{swing}}}
+etrackn trackn vcm d_chop 0 {{-2*{swing}/{vdd}}}
+vshiftn otan trackn dc {swing}
 routp otap onp 1meg
 routn otan onn 1meg
 
@@ -98,31 +108,23 @@ xbufn dn outn vbn vdd 0 buffer
 cloadp outp 0 10p
 cloadn outn 0 10p
 
-* phases of the 160 kHz clock, 32 clocks a chop period
-vtrka trka 0 pulse(0 {vdd} {{3*tclk}} {{tedge}} {{tedge}} {{12*tclk-tedge}} {{tchop}})
-vtrkab trkab 0 pulse({vdd} 0 {{3*tclk}} {{tedge}} {{tedge}} {{12*tclk-tedge}} {{tchop}})
-vbsta bsta 0 pulse(0 {vdd} {{16*tclk}} {{tedge}} {{tedge}} {{16*tclk-tedge}} {{tchop}})
-vrda rda 0 pulse(0 {vdd} {{17*tclk}} {{tedge}} {{tedge}} {{14*tclk-tedge}} {{tchop}})
-vrdab rdab 0 pulse({vdd} 0 {{17*tclk}} {{tedge}} {{tedge}} {{14*tclk-tedge}} {{tchop}})
-vtrkb trkb 0 pulse(0 {vdd} {{19*tclk}} {{tedge}} {{tedge}} {{12*tclk-tedge}} {{tchop}})
-vtrkbb trkbb 0 pulse({vdd} 0 {{19*tclk}} {{tedge}} {{tedge}} {{12*tclk-tedge}} {{tchop}})
-vbstb bstb 0 pulse({vdd} 0 {{16*tclk}} {{tedge}} {{tedge}} {{16*tclk-tedge}} {{tchop}})
-vrdb rdb 0 pulse(0 {vdd} {{33*tclk}} {{tedge}} {{tedge}} {{14*tclk-tedge}} {{tchop}})
-vrdbb rdbb 0 pulse({vdd} 0 {{33*tclk}} {{tedge}} {{tedge}} {{14*tclk-tedge}} {{tchop}})
+* sequencer in Icarus through d_cosim, and the switch drivers, as in the channel's top level
+{sequencer}
+.save v(dp) v(dn) v(xdemod.held_ap) v(xdemod.held_an) v(d_chop) v(trka) v(bsta) v(rda)
 
-.save v(dp) v(dn) v(xdemod.held_ap) v(xdemod.held_an)
+.options klu chgtol=1e-13
 
-* one run at each sign of the tracked level, each settled for two chop periods
 .control
 set num_threads=1
-tran 1u 600u
-write model_demod_pos.raw v(dp) v(dn) v(xdemod.held_ap) v(xdemod.held_an)
-alterparam swing = {negative_swing}
-reset
-tran 1u 600u
-write model_demod_neg.raw v(dp) v(dn) v(xdemod.held_ap) v(xdemod.held_an)
+tran 1u {stop} uic
+write model_demod_{sign}.raw v(dp) v(dn) v(xdemod.held_ap) v(xdemod.held_an) v(d_chop) v(trka) v(bsta) v(rda)
 .endc
 .end
+"""
+
+SEQUENCER = """.model seq_logic d_cosim simulation="ivlng" sim_args=["seq_cosim.vvp"] delay=1n
+.model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n
+.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=3n t_fall=3n
 """
 
 BLOCKS_DECK = """Escalo model parameters: front end, OTA and follower
@@ -280,30 +282,117 @@ def read_raw(folder, name):
     return rawfile.read(path)
 
 
-def demodulator(folder, env):
-    """Boost G_b and read sharing k_rd, each a slope between runs at +swing and -swing."""
-    vdd = float(env["SIGNOFF_VDD"])
-    simulate(folder, "model_demod", DEMOD_DECK.format(
-        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd,
-        clock_period=CLOCK_PERIOD, swing=TRACK_SWING, negative_swing=-TRACK_SWING), "the demodulator")
+def subckt_ports(netlist, name):
+    """Port names of one subcircuit of a netlist, continuation lines joined."""
+    with open(netlist) as handle:
+        lines = handle.read().splitlines()
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
+            ports = fields[2:]
+            for follow in lines[number + 1:]:
+                if not follow.startswith("+"):
+                    break
+                ports += follow[1:].split()
+            return [port.lower() for port in ports]
+    fail(f"{netlist} has no subcircuit {name}")
 
-    # bank A of the third period tracks until c = 15, holds boosted at c = 16.5 and is read until c = 31
+
+def sequencer(netlist):
+    """Pin sources, switch drivers and the sequencer's bridges, from SEQUENCER_PINS and _PHASES."""
+    pins = list(SEQUENCER_PINS)
+    inputs = [f"{pin}_i" for pin in pins]
+    bits = [f"d_{phase}" for phase in SEQUENCER_PHASES]
+    ports = subckt_ports(netlist, "drivers")
+    missing = [net for net in pins + inputs + bits + ["vdd", "vss"] if net not in ports]
+    if missing:
+        fail(f"the drivers have no port {', '.join(missing)}, so the sequencer's pins or phases differ")
+
+    # d_cosim maps the first node of a list to the top bit of the vector
+    logic_in = [f"seq_{pin}" for pin in pins]
+    logic_out = [f"seq_{phase}" for phase in SEQUENCER_PHASES]
+    lines = [f"v{pin} {pin} 0 {source}" for pin, source in SEQUENCER_PINS.items()]
+    lines += ["xdrivers " + " ".join("0" if port == "vss" else port for port in ports) + " drivers",
+              SEQUENCER.rstrip("\n"),
+              f"aseq_in [{' '.join(inputs)}] [{' '.join(logic_in)}] seq_adc",
+              f"aseq [{' '.join(logic_in[::-1])}] [{' '.join(logic_out[::-1])}] seq_logic",
+              f"aseq_out [{' '.join(logic_out)}] [{' '.join(bits)}] seq_dac"]
+    return "\n".join(lines)
+
+
+def link_sequencer(folder):
+    """Link the compiled sequencer into the run folder, where d_cosim loads it."""
+    logic = os.path.join(ROOT, "build", "rtl", "seq_cosim.vvp")
+    if not os.path.exists(logic):
+        fail(f"{logic} is missing (make rtl)")
+    link = os.path.join(folder, "seq_cosim.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(logic, link)
+
+
+def bank_a_cycle(plot, vdd):
+    """Edges of bank A's last whole cycle: PH1's start, track end, read opening and read closing.
+
+    The reset holds ph1 high with ph2 while it shuts the chopper, so PH1's start is read from the
+    sequencer's chopper bit, a few gate delays ahead of ph1.
+    """
+    t = plot.scale
+
+    def edges_of(node, rising):
+        return edges.crossings(t, plot[f"v({node})"], vdd / 2, rising)
+
+    starts = edges_of("d_chop", True)
+    read_close = edges_of("rda", False)[-1]
+    read_open = edges.last_before(edges_of("rda", True), read_close)
+    track_end = edges.last_before(edges_of("trka", False), read_open)
+    boost = edges.last_before(edges_of("bsta", True), read_open)
+    start = edges.last_before(starts, track_end)
+    if not track_end < boost < read_open:
+        fail(f"bank A boosts at {boost:g} s, outside its hold from {track_end:g} to {read_open:g} s")
+
+    # the sequencer divides the bench clock by 32
+    period = edges.first_after(starts, start) - start
+    if abs(period * FCHOP - 1) > 0.01:
+        fail(f"the chopper bit rises {period:g} s apart, not {1 / FCHOP:g} s")
+    return start, track_end, read_open, read_close
+
+
+def demodulator(folder, env):
+    """Boost G_b and read sharing k_rd, each a slope between runs at +swing and -swing, and the
+    sequencer's track end and read delay as the run drove them."""
+    vdd = float(env["SIGNOFF_VDD"])
+    link_sequencer(folder)
+    logic = sequencer(env["SIGNOFF_NETLIST"])
+
+    # Each sign is its own ngspice run, because d_cosim loads the sequencer once a process.
     levels = {}
-    for sign in ("pos", "neg"):
+    cycles = {}
+    for sign, swing in (("pos", TRACK_SWING), ("neg", -TRACK_SWING)):
+        simulate(folder, f"model_demod_{sign}", DEMOD_DECK.format(
+            header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd, swing=swing, sign=sign,
+            sequencer=logic, stop=f"{1e6 * DEMOD_STOP:g}u"), f"the demodulator at {1e3 * swing:+g} mV")
         plot = read_raw(folder, f"model_demod_{sign}.raw")
         t = plot.scale
+        start, track_end, read_open, read_close = cycles[sign] = bank_a_cycle(plot, vdd)
 
-        def level(node, clock):
-            at = 2 * 32 * CLOCK_PERIOD + clock * CLOCK_PERIOD
-            if at > t[-1]:
-                fail(f"the demodulator run ends at {t[-1]:g} s, before {at:g} s")
+        # levels half a clock before the track window ends, the read opens and the read closes
+        def level(node, at):
             return np.interp(at, t, plot[f"v({node}p)"]), np.interp(at, t, plot[f"v({node}n)"])
 
-        levels[sign] = {"tracked": level("xdemod.held_a", 14.5), "held": level("xdemod.held_a", 16.5),
-                        "read": level("d", 30.5)}
+        margin = CLOCK_PERIOD / 2
+        levels[sign] = {"tracked": level("xdemod.held_a", track_end - margin),
+                        "held": level("xdemod.held_a", read_open - margin),
+                        "read": level("d", read_close - margin)}
         tracked, held, read = (np.subtract(*levels[sign][name]) for name in ("tracked", "held", "read"))
         print(f"model: tracked {1e3 * tracked:.3f} mV, held {1e3 * held:.3f} mV, read {1e3 * read:.3f} mV",
               flush=True)
+
+    # both runs must see one sequencer timing
+    if np.max(np.abs(np.subtract(cycles["pos"], cycles["neg"]))) > 10e-9:
+        fail(f"the two demodulator runs disagree on bank A's edges: {cycles['pos']} and {cycles['neg']}")
+    start, track_end, read_open, _ = cycles["pos"]
+    timing = {"t_track_end": track_end - start, "t_read": read_open - track_end}
 
     def change(name):
         return np.subtract(*levels["pos"][name]) - np.subtract(*levels["neg"][name])
@@ -317,7 +406,7 @@ def demodulator(folder, env):
     common = np.mean(levels["pos"]["read"])
     plausible("read common mode", common, 0.3, vdd)
     print(f"model: read level {common:.3f} V", flush=True)
-    return boost, sharing, common
+    return boost, sharing, common, timing
 
 
 def blocks(folder, env, buffer_level):
@@ -478,13 +567,7 @@ class Model:
 def transistor_gain(folder, env):
     """High-range gain of the whole channel at 100 Hz, over half a period after the reset."""
     vdd = float(env["SIGNOFF_VDD"])
-    logic = os.path.join(ROOT, "build", "rtl", "seq_cosim.vvp")
-    if not os.path.exists(logic):
-        fail(f"{logic} is missing (make rtl)")
-    link = os.path.join(folder, "seq_cosim.vvp")
-    if os.path.lexists(link):
-        os.remove(link)
-    os.symlink(logic, link)
+    link_sequencer(folder)
 
     stop = TRANSISTOR_FIT_START + 0.5 / GAIN_TONE
     simulate(folder, "model_channel", CHANNEL_DECK.format(
@@ -509,7 +592,7 @@ def main():
 
     # block simulations
     start = cpu_seconds()
-    boost, sharing, level = demodulator(folder, env)
+    boost, sharing, level, timing = demodulator(folder, env)
     values = blocks(folder, env, level)
     values["g_b"] = boost
     values["k_rd"] = sharing
@@ -525,7 +608,7 @@ def main():
     print(f"model: block simulations took {blocks_cpu:.1f} CPU-s", flush=True)
 
     # parameter file
-    timing = {"f_chop": FCHOP, "t_track_end": TRACK_END, "t_read": READ_DELAY}
+    timing = {"f_chop": FCHOP, **timing}
     path = os.path.join(folder, "model_parameters.txt")
     with open(path, "w") as handle:
         for name, value in {**timing, **values}.items():
