@@ -11,9 +11,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: setup rtl seq flow layout views test check channel crossings dcrange datasheet clean
 
+# Python packages, the sequencer and the drawn core, which every bench simulates
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
-	$(MAKE) rtl
+	$(MAKE) rtl layout
 
 rtl: $(BUILD)/rtl/seq_cosim.vvp
 
@@ -54,9 +55,15 @@ test: rtl layout
 	exit $$status
 
 # the channel at tt, with its output plot
-channel: rtl
-	signoff sim signoff/escalo.toml channel --corner tt
-	$(PYTHON) doc/plot_channel.py build/signoff/escalo.sim.channel/spec/channel/tt doc/output_tt.png "make channel"
+# The deck prints its simulated time as it runs, and the run's log is followed for those lines
+# until signoff ends, because signoff prints nothing before the figures.
+CHANNEL_RUN := $(BUILD)/signoff/escalo.sim.channel/spec/channel/tt
+channel: rtl layout
+	rm -f $(CHANNEL_RUN)/run.log
+	signoff sim signoff/escalo.toml channel --corner tt & sim=$$!; \
+	tail -F -n +1 -s 5 --pid=$$sim $(CHANNEL_RUN)/run.log 2>/dev/null | grep --line-buffered "simulated"; \
+	wait $$sim
+	$(PYTHON) doc/plot_channel.py $(CHANNEL_RUN) doc/output_tt.png "make channel"
 
 # each block's shortest bench where the corners cross, outside CI
 CROSSINGS := slow_cold_high_supply,fast_hot_low_supply,slow_low_rc,fast_high_rc
@@ -73,6 +80,7 @@ dcrange: rtl layout
 SPEC := $(BUILD)/signoff/escalo/spec
 datasheet:
 	test -n "$(LABEL)" || { echo "give LABEL, the run that made the figures"; exit 1; }
+	test -f $(SPEC)/values.csv || { echo "no sign-off run in $(SPEC): run make test first"; exit 1; }
 	$(PYTHON) doc/datasheet.py doc/performance.md "$(LABEL)" signoff/escalo.toml:$(SPEC)/values.csv \
 	  signoff/ota.toml:$(BUILD)/signoff/ota/spec/values.csv signoff/demod.toml:$(BUILD)/signoff/demod/spec/values.csv
 	$(PYTHON) doc/runtime.py $(SPEC) doc/runtime.md "$(LABEL)"

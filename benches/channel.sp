@@ -41,7 +41,21 @@ set num_threads=1
 
 * d_cosim loads the sequencer from the working folder
 shell ln -sf "$ROOT/build/rtl/seq_cosim.vvp" seq_cosim.vvp
+
+* Pause at every simulated millisecond to print the progress, then resume. Each pause adds a
+* few timepoints, and on a 2 ms run the output moved by under 0.1 uV and the CPU time by under 1%.
+let record = 38.5m
+let progress = 1m
+stop when time > $&progress
 tran 1u 38.5m uic
+while progress < record
+  let shown = 1e3 * progress
+  echo "channel: simulated $&shown of 38.5 ms"
+  let progress = progress + 1m
+  delete all
+  stop when time > $&progress
+  resume
+end
 write channel.raw v(inp) v(inn) v(outp) v(outn) i(vdd)
 .endc
 .end
