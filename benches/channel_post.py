@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from escalo import rawfile, sine  # noqa: E402
+from escalo import rawfile, settle, sine  # noqa: E402
 
 FCHOP = 5e3
 
@@ -17,6 +17,10 @@ SEGMENTS = {
     "lo100": (100.0, 20.6667e-3),
     "lo150": (150.0, 31.6667e-3),
 }
+
+# the deck's range change and the end of the low range's 100 Hz segment (s)
+RANGE_CHANGE = 18.6667e-3
+LOW_100_END = 30.6667e-3
 
 
 def main():
@@ -48,6 +52,12 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+
+    # The settling after the range change is printed last, so that a record in which it cannot be
+    # measured still shows the figures above in the run's log before the script fails.
+    freq, _ = SEGMENTS["lo100"]
+    range_settle = settle.tone_settle_time(t, vout, freq, RANGE_CHANGE, LOW_100_END)
+    print(f"range_settle_ms = {1e3 * range_settle:.4g}")
 
 
 if __name__ == "__main__":

@@ -69,3 +69,83 @@ def test_moving_mean_counts_spikes_by_their_area():
     expected = 2e-6 + 1e-3 * 9e-9 / 6.25e-6
     grid, means = settle.moving_mean(time, value, 0, 2e-3, 200e-6)
     assert np.allclose(means, expected, rtol=0.02)
+
+
+# a range change as the channel bench makes it: 150 Hz at the high range's level, then 100 Hz
+CHANGE = 18.6667e-3
+END = 30.6667e-3
+TONE = 100.0
+AMPLITUDE = 48e-3
+
+
+def range_change(after, phase=0.3):
+    """Record of 1 us steps; after(x, time) gives the output x seconds after the change."""
+    time = np.arange(0, 31e-3, 1e-6)
+    before = 0.18 * np.sin(2 * np.pi * 150 * (time - 11e-3))
+    value = np.where(time < CHANGE, before, after(time - CHANGE, time, phase))
+    return time, value + 2e-3 + 0.05e-3 * np.sin(2 * np.pi * 5e3 * time)
+
+
+def settled(time, phase):
+    return AMPLITUDE * np.cos(2 * np.pi * TONE * time + phase)
+
+
+@pytest.mark.parametrize("dead", [0.6e-3, 1.2e-3])
+def test_tone_settles_after_a_dead_time(dead):
+    time, value = range_change(lambda x, t, phase: np.where(x < dead, 0.0, settled(t, phase)))
+    found = settle.tone_settle_time(time, value, TONE, CHANGE, END)
+    print(f"dead time {1e3 * dead:.1f} ms, found {1e3 * found:.3f} ms")
+    assert found == pytest.approx(dead, abs=2e-6)
+
+
+def test_exponential_recovery_enters_at_the_log_of_the_band():
+    # The phase puts a peak of the error at tau ln 50 after the dead time, where it enters 2%.
+    # The record's 5 kHz ripple, 2% of the band, moves that by up to 2% of tau.
+    dead, tau = 0.3e-3, 0.12e-3
+    enters = dead + tau * np.log(50)
+    phase = -2 * np.pi * TONE * (CHANGE + enters)
+    time, value = range_change(lambda x, t, phase: np.where(x < dead, 0.0, settled(t, phase)
+                                                             * (1 - np.exp(-(x - dead) / tau))), phase)
+    assert settle.tone_settle_time(time, value, TONE, CHANGE, END) == pytest.approx(enters, abs=0.04 * tau)
+
+
+def test_phase_error_alone_is_seen():
+    # 30 degrees late until 1 ms, where the error's own peak falls
+    until = 1e-3
+    phase = np.pi / 2 - 2 * np.pi * TONE * (CHANGE + until) + np.radians(15)
+
+    def after(x, t, phase):
+        return np.where(x < until, settled(t, phase - np.radians(30)), settled(t, phase))
+
+    time, value = range_change(after, phase)
+    assert settle.tone_settle_time(time, value, TONE, CHANGE, END) == pytest.approx(until, abs=2e-6)
+
+
+def test_late_glitch_sets_the_time():
+    time, value = range_change(lambda x, t, phase: settled(t, phase) + np.where(x < 0.5e-3, -0.1, 0.0)
+                               + np.where((x > 1.5e-3) & (x < 1.7e-3), 2e-3, 0.0))
+    assert settle.tone_settle_time(time, value, TONE, CHANGE, END) == pytest.approx(1.7e-3, abs=2e-6)
+
+
+def test_small_error_stays_inside_and_dc_shift_counts():
+    small = range_change(lambda x, t, phase: settled(t, phase) * np.where(x < 1e-3, 1.01, 1.0))
+    with pytest.raises(ValueError, match="never left"):
+        settle.tone_settle_time(*small, TONE, CHANGE, END)
+    shifted = range_change(lambda x, t, phase: settled(t, phase) + np.where(x < 1.5e-3, 1.5e-3, 0.0))
+    assert settle.tone_settle_time(*shifted, TONE, CHANGE, END) == pytest.approx(1.5e-3, abs=2e-6)
+
+
+def test_unsettled_end_and_bad_records_fail():
+    drifting = range_change(lambda x, t, phase: settled(t, phase) * (1 + 0.2 * x / 12e-3))
+    with pytest.raises(ValueError, match="period that its settled tone"):
+        settle.tone_settle_time(*drifting, TONE, CHANGE, END)
+
+    time, value = range_change(lambda x, t, phase: np.where(x < 1e-3, 0.0, settled(t, phase)))
+    with pytest.raises(ValueError, match="not finite"):
+        settle.tone_settle_time(time, np.where(time > 25e-3, np.nan, value), TONE, CHANGE, END)
+    with pytest.raises(ValueError):
+        settle.tone_settle_time(time[::-1], value, TONE, CHANGE, END)
+    with pytest.raises(ValueError):
+        settle.tone_settle_time(time[:20000], value[:20000], TONE, CHANGE, END)
+    with pytest.raises(ValueError):
+        settle.tone_settle_time(time, value[:-1], TONE, CHANGE, END)
