@@ -112,6 +112,8 @@ cloadn outn 0 10p
 {sequencer}
 .save v(dp) v(dn) v(xdemod.held_ap) v(xdemod.held_an) v(d_chop) v(trka) v(bsta) v(rda)
 
+* KLU and a charge floor of 0.1 fC, as in the channel bench, for the driver cells' femtofarad
+* nodes. At tt they left G_b unchanged and k_rd within 1e-4, at under half the CPU time.
 .options klu chgtol=1e-13
 
 .control
@@ -122,7 +124,7 @@ write model_demod_{sign}.raw v(dp) v(dn) v(xdemod.held_ap) v(xdemod.held_an) v(d
 .end
 """
 
-SEQUENCER = """.model seq_logic d_cosim simulation="ivlng" sim_args=["seq_cosim.vvp"] delay=1n
+BRIDGE_MODELS = """.model seq_logic d_cosim simulation="ivlng" sim_args=["seq_cosim.vvp"] delay=1n
 .model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n
 .model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=3n t_fall=3n
 """
@@ -313,7 +315,7 @@ def sequencer(netlist):
     logic_out = [f"seq_{phase}" for phase in SEQUENCER_PHASES]
     lines = [f"v{pin} {pin} 0 {source}" for pin, source in SEQUENCER_PINS.items()]
     lines += ["xdrivers " + " ".join("0" if port == "vss" else port for port in ports) + " drivers",
-              SEQUENCER.rstrip("\n"),
+              BRIDGE_MODELS.rstrip("\n"),
               f"aseq_in [{' '.join(inputs)}] [{' '.join(logic_in)}] seq_adc",
               f"aseq [{' '.join(logic_in[::-1])}] [{' '.join(logic_out[::-1])}] seq_logic",
               f"aseq_out [{' '.join(logic_out)}] [{' '.join(bits)}] seq_dac"]
