@@ -25,8 +25,9 @@ SEQUENCER_PINS = {
     "clk": "pulse(0 {vdd} 12u 5n 5n 3.12u 6.25u)",
     "rst_n": "pwl(0 0 20u 0 20.005u {vdd})",
     "range": "pwl(0 0 10u {vdd})",
+    "settle": "0",
 }
-SEQUENCER_PHASES = ("chop", "shut", "trka", "trkb", "bsta", "bstb", "rda", "rdb", "rst", "rng", "pull")
+SEQUENCER_PHASES = ("chop", "shut", "trka", "trkb", "bsta", "bstb", "rda", "rdb", "rst", "rng", "pull", "fast")
 
 # tones of the sweep, 1 mV peak differential
 TONES = (0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0, 100.0, 150.0, 200.0, 500.0, 1000.0, 2000.0)

@@ -8,6 +8,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from escalo import noise, rawfile, spice  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import servo as servo_bench  # noqa: E402
+
 FCHOP = 5e3
 FSIG = 100.0
 
@@ -34,6 +37,23 @@ vbsta bsta 0 0
 vbstb bstb 0 0
 """
 
+# servo chopper in PH1 and the servo held in its power-on clear, which gives it an operating point
+# and holds its outputs on vcm, so C_s loads the summing nodes as in operation; its inputs sit at
+# the followers' output level
+SERVO_CLEAR = """vsph1 sph1 0 {vdd}
+vsph1b sph1b 0 0
+vsph2 sph2 0 0
+vsph2b sph2b 0 {vdd}
+vsht sht 0 0
+vshtb shtb 0 {vdd}
+vservo_pull servo_pull 0 {vdd}
+vservo_pullb servo_pullb 0 0
+vjoinb joinb 0 0
+vfastb fastb 0 {vdd}
+vservo_in servo_in 0 0.7
+xservo servo_in servo_in vsp vsn joinb fastb servo_pull servo_pullb trka trkab trkb trkbb vcm vbn ibias vdd 0 servo
+"""
+
 # front end, OTA and demodulator with the chopper static in PH1 and bank A tracking, shared by the
 # noise deck and the model bench
 TRACKING_CHANNEL = """vph1 ph1 0 {vdd}
@@ -44,10 +64,11 @@ vrng rng 0 {rng}
 vrngb rngb 0 {rngb}
 vrstb rstb 0 {vdd}
 vpullb pullb 0 {vdd}
-""" + BANK_A_TRACKING + """xfront inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb pullb vcm vdd 0 front
+""" + BANK_A_TRACKING + """xfront inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb pullb vcm vdd 0
++ vsp vsn sph1 sph1b sph2 sph2b sht shtb front
 xota snp snn onp onn onp onn vcm vbn ibias vdd 0 ota
 xdemod onp onn dp dn trka trkab trkb trkbb rda rdab rdb rdbb bsta bstb vdd 0 demod
-"""
+""" + SERVO_CLEAR
 
 DECK = """Escalo tracking-channel noise, range {range_name}
 .include {header}
@@ -99,6 +120,69 @@ print cap
 .endc
 .end
 """
+
+
+# The servo's output enters the summing node through C_s as an input does through C_in, 30 against
+# 100 units of the same MIM, so its noise is referred to the input by their ratio.
+SERVO_RATIO = 0.3
+
+SERVO_DECK = """Escalo servo output noise in normal mode
+.include {header}
+.include {netlist}
+.options sparse
+
+vdd vdd 0 {vdd}
+ibias ibias 0 100n
+xota vcm vcm ota_p ota_n ota_p ota_n vcm vbn ibias vdd 0 ota
+
+* the channel's DC gain closes the servo's loop for the operating point; above a few Hz it takes
+* nothing, and the channel's own noise is left to the other decks
+{channel}
+vfastb fastb 0 {vdd}
+vjoinb joinb 0 {vdd}
+vpull pull 0 0
+vpullb pullb 0 {vdd}
+vtrka trka 0 {vdd}
+vtrkab trkab 0 0
+vtrkb trkb 0 0
+vtrkbb trkbb 0 {vdd}
+xservo outp outn vsp vsn joinb fastb pull pullb trka trkab trkb trkbb vcm vbn ibias vdd 0 servo
+
+* DC stand-in of the switched-capacitor common-mode loop, noiseless, as that loop's noise is common mode
+bcontrol xservo.ctrl 0 v = v(xservo.vbp) + 2*((v(vsp) + v(vsn))/2 - v(vcm))
+
+* C_s from each output to the summing node, which the OTA holds at AC ground
+xcsp 0 vsp 0 mim30
+xcsn 0 vsn 0 mim30
+
+.control
+set num_threads=1
+noise v(vsp,vsn) vdisturb dec 20 10 10meg
+setplot noise1
+write {raw} onoise_spectrum
+.endc
+.end
+"""
+
+
+def servo_psd(folder, env):
+    """Input-referred PSD (V^2/Hz) at FSIG of the servo's output noise as the channel samples it."""
+    vdd = float(env["SIGNOFF_VDD"])
+    raw = os.path.join(folder, "noise_servo.raw")
+    deck = os.path.join(folder, "noise_servo.sp")
+    stand_in = servo_bench.channel(0.0).replace("vdisturb disturb 0 0\n", "vdisturb disturb 0 dc 0 ac 1\n")
+    if "ac 1" not in stand_in:
+        raise SystemExit("noise: the servo deck's input source was not found")
+    with open(deck, "w") as handle:
+        handle.write(SERVO_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd,
+                                       channel=stand_in, raw=raw))
+    print("noise: ngspice on the servo's output")
+    spice.run(deck, folder, "the servo's output", "noise")
+    if not os.path.exists(raw):
+        raise SystemExit("noise: ngspice wrote no raw file for the servo")
+    plot = rawfile.read(raw)
+    psd = np.abs(plot["onoise_spectrum"]) ** 2
+    return SERVO_RATIO**2 * noise.sampled_held_psd(plot.scale, psd, FSIG, HOLD_RATE)
 
 
 def track_cap(folder, env):
@@ -172,17 +256,22 @@ def main():
     cap = track_cap(folder, env)
     print(f"noise: held node {1e12 * cap:.3f} pF while tracking")
 
+    servo = servo_psd(folder, env)
+    print(f"noise: servo {1e9 * np.sqrt(servo):.1f} nV/rtHz at the input, as sampled")
+
     densities = {}
     for name, rng in (("high", 1), ("low", 0)):
         plot = run_range(name, rng, folder, env)
         density, gain, fold = estimate(plot, temp_c, cap)
-        densities[name] = density
+        densities[name] = np.sqrt(density**2 + servo)
         print(f"noise: {name} range, settled gain {20 * np.log10(gain):.2f} dB, "
-              f"{fold:.2f} times S(5 kHz) folded, {1e9 * density:.1f} nV/rtHz")
+              f"{fold:.2f} times S(5 kHz) folded, {1e9 * density:.1f} nV/rtHz without the servo, "
+              f"{1e9 * densities[name]:.1f} with it")
 
     print("noise: estimate from .noise with track-and-hold folding, not a periodic noise analysis")
     print(f"vn_nv = {1e9 * densities['high']:.4g}")
     print(f"vn_lo_nv = {1e9 * densities['low']:.4g}")
+    print(f"vn_servo_nv = {1e9 * np.sqrt(servo):.4g}")
 
 
 if __name__ == "__main__":

@@ -30,8 +30,23 @@ vrdbb rdbb 0 {vdd}
 vbsta bsta 0 0
 vbstb bstb 0 0
 
+* servo chopper in PH1, servo held in its power-on clear, which gives it an operating point
+* The clear holds each servo output on vcm through a switch, beside the 20 pF across the outputs,
+* so C_s loads the summing nodes as it does in operation.
+vsph1 sph1 0 {vdd}
+vsph1b sph1b 0 0
+vsph2 sph2 0 0
+vsph2b sph2b 0 {vdd}
+vsht sht 0 0
+vshtb shtb 0 {vdd}
+vservo_pull servo_pull 0 {vdd}
+vservo_pullb servo_pullb 0 0
+vjoinb joinb 0 0
+vfastb fastb 0 {vdd}
+
 * channel front with the loop broken at the OTA outputs
-xfront inp inn snp snn lp ln ph1 ph1b ph2 ph2b rng rngb rstb pullb vcm vdd 0 front
+xfront inp inn snp snn lp ln ph1 ph1b ph2 ph2b rng rngb rstb pullb vcm vdd 0
++ vsp vsn sph1 sph1b sph2 sph2b sht shtb front
 xota snp snn op on lp ln vcm vbn ibias vdd 0 ota
 vip lp op dc 0 ac 0
 vin ln on dc 0 ac 0
@@ -44,6 +59,7 @@ xbufp dp outp vbn vdd 0 buffer
 xbufn dn outn vbn vdd 0 buffer
 cloadp outp 0 10p
 cloadn outn 0 10p
+xservo outp outn vsp vsn joinb fastb servo_pull servo_pullb trka trkab trkb trkbb vcm vbn ibias vdd 0 servo
 
 * headroom replicas
 * The extracted OTA renames and splits its devices, so no device of it can be probed. Each replica

@@ -18,6 +18,39 @@ def _spectrum(freq, psd):
     return freq, psd
 
 
+def _alias_sum(freq, psd, f, rate, offset):
+    """Sum of psd at |f - offset - n rate| for every whole n whose alias lies inside freq."""
+    freq, psd = _spectrum(freq, psd)
+    if not rate > 0 or not 0 <= f < rate / 2:
+        raise ValueError("rate must be positive and f must lie in 0 to rate / 2")
+    nearest = abs(f - offset)
+    if not nearest > 0:
+        raise ValueError("an alias at 0 Hz lies below any spectrum")
+    if freq[0] > nearest or freq[-1] < 10 * rate:
+        raise ValueError(f"spectrum from {freq[0]:g} to {freq[-1]:g} Hz does not cover the aliases of {rate:g} Hz")
+
+    # every alias inside the spectrum, both signs of n
+    most = int(np.floor(freq[-1] / rate)) + 1
+    aliases = np.abs(f - offset - rate * np.arange(-most, most + 1))
+    aliases = aliases[(aliases >= freq[0]) & (aliases <= freq[-1])]
+    return float(np.sum(10 ** np.interp(np.log10(aliases), np.log10(freq), np.log10(psd))))
+
+
+def sampled_sum(freq, psd, f, rate):
+    """One-sided PSD at f (V^2/Hz) of a node sampled at rate, with no demodulation.
+
+    The servo's output is chopped on its way into the channel and demodulated with the signal, so the
+    channel samples it as it is: the sum takes psd at |f - n rate| for every whole n, f itself
+    included. The spectrum must reach down to f and up to at least ten times rate.
+    """
+    return _alias_sum(freq, psd, f, rate, 0.0)
+
+
+def sampled_held_psd(freq, psd, f, rate):
+    """sampled_sum shaped by the zero-order hold, sinc^2(f / rate)."""
+    return sampled_sum(freq, psd, f, rate) * np.sinc(f / rate) ** 2
+
+
 def odd_harmonic_sum(freq, psd, f, rate):
     """One-sided PSD at f (V^2/Hz) of a node sampled at rate and demodulated by (-1)^k.
 
@@ -27,17 +60,7 @@ def odd_harmonic_sum(freq, psd, f, rate):
     odd harmonics of rate / 2. The spectrum must reach down to the first alias and up to at least
     ten times rate, and what lies above its end is left out.
     """
-    freq, psd = _spectrum(freq, psd)
-    if not rate > 0 or not 0 <= f < rate / 2:
-        raise ValueError("rate must be positive and f must lie in 0 to rate / 2")
-    if freq[0] > rate / 2 - f or freq[-1] < 10 * rate:
-        raise ValueError(f"spectrum from {freq[0]:g} to {freq[-1]:g} Hz does not cover the aliases of {rate:g} Hz")
-
-    # every alias inside the spectrum, both signs of n
-    most = int(np.floor(freq[-1] / rate)) + 1
-    aliases = np.abs(f - rate / 2 - rate * np.arange(-most, most + 1))
-    aliases = aliases[(aliases >= freq[0]) & (aliases <= freq[-1])]
-    return float(np.sum(10 ** np.interp(np.log10(aliases), np.log10(freq), np.log10(psd))))
+    return _alias_sum(freq, psd, f, rate, rate / 2)
 
 
 def held_psd(freq, psd, f, rate):

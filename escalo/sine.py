@@ -137,6 +137,21 @@ def sinad_db(t, y, freq, t0, periods):
     return 20 * np.log10(result.amplitude / np.sqrt(2) / result.residual_rms)
 
 
+def sinad_db_half_period(t, y, freq, t0):
+    """Fundamental rms over the rms of all else except DC, in dB, over half a period from t0.
+
+    Over half a period a harmonic is not orthogonal to the fundamental, and part of it goes into the
+    fit, so this reads a little high for a distorted record. It is meant for records too short for
+    a whole period.
+    """
+    result = fit_half_period(t, y, freq, t0)
+    if not result.amplitude > 0:
+        raise ValueError("record has no tone")
+    if result.residual_rms == 0:
+        return np.inf
+    return 20 * np.log10(result.amplitude / np.sqrt(2) / result.residual_rms)
+
+
 def ripple_peak(t, y, freq, fchop, t0, periods, harmonics=CHOP_HARMONICS):
     """Peak amplitude of the fchop component, in the unit of y.
 

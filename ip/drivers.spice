@@ -2,7 +2,8 @@
 
 .subckt drivers clk rst_n range settle clk_i rst_n_i range_i settle_i
 + d_chop d_shut d_trka d_trkb d_bsta d_bstb d_rda d_rdb d_rst d_rng d_pull d_fast
-+ ph1 ph1b ph2 ph2b trka trkab trkb trkbb bsta bstb rda rdab rdb rdbb rst rstb rng rngb pullb fast fastb
++ ph1 ph1b ph2 ph2b trka trkab trkb trkbb bsta bstb rda rdab rdb rdbb rst rstb rng rngb pullb fastb
++ pull joinb sph1 sph1b sph2 sph2b sht shtb
 + vdd vss
 
 * pin input buffers
@@ -54,8 +55,23 @@ xrst_out rstb vss vss vdd vdd rst sky130_fd_sc_hd__inv_1
 xrng_inv d_rng vss vss vdd vdd rngb sky130_fd_sc_hd__inv_1
 xrng_out rngb vss vss vdd vdd rng sky130_fd_sc_hd__inv_1
 xpull_inv d_pull vss vss vdd vdd pullb sky130_fd_sc_hd__inv_1
+xpull_out pullb vss vss vdd vdd pull sky130_fd_sc_hd__inv_1
 xfast_inv d_fast vss vss vdd vdd fastb sky130_fd_sc_hd__inv_1
-xfast_out fastb vss vss vdd vdd fast sky130_fd_sc_hd__inv_1
+
+* servo input switches, joined in FAST and through the power-on clear
+xjoin_nor d_fast d_pull vss vss vdd vdd joinb sky130_fd_sc_hd__nor2_1
+
+* servo chopper, open while the input chopper is shut, so it never joins the servo outputs
+xsph1_inv ph1_gap vss vss vdd vdd ph1_gapb sky130_fd_sc_hd__inv_1
+xsph1_nor ph1_gapb d_shut vss vss vdd vdd sph1 sky130_fd_sc_hd__nor2_1
+xsph1_out sph1 vss vss vdd vdd sph1b sky130_fd_sc_hd__inv_1
+xsph2_inv ph2_gap vss vss vdd vdd ph2_gapb sky130_fd_sc_hd__inv_1
+xsph2_nor ph2_gapb d_shut vss vss vdd vdd sph2 sky130_fd_sc_hd__nor2_1
+xsph2_out sph2 vss vss vdd vdd sph2b sky130_fd_sc_hd__inv_1
+
+* servo capacitors parked on vcm while shut
+xsht_inv d_shut vss vss vdd vdd shtb sky130_fd_sc_hd__inv_1
+xsht_out shtb vss vss vdd vdd sht sky130_fd_sc_hd__inv_1
 
 * boost lines, about 3 pF each
 * buf_2 rises in 6.4 ns (10 to 90%) at tt, where buf_1 takes 16 ns

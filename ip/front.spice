@@ -15,6 +15,15 @@ xu8 top bot sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 xu9 top bot sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .ends mim10
 
+* 3 pF servo capacitor, 30 units
+.subckt mim30 top bot vss
+x0 top bot mim10
+x1 top bot mim10
+x2 top bot mim10
+* metal3 bottom plate to substrate, about 4% of the MIM
+cbp bot vss 120f
+.ends mim30
+
 * 10 pF input capacitor, 100 units
 .subckt mim100 top bot vss
 x0 top bot mim10
@@ -73,6 +82,7 @@ cbp_cs tee vss 12f
 .ends feedback
 
 .subckt front inp inn snp snn onp onn ph1 ph1b ph2 ph2b rng rngb rstb pullb vcm vdd vss
++ vsp vsn sph1 sph1b sph2 sph2b sht shtb
 * chopper
 * ph1 takes INP to the snp side; ph2 swaps; both close together while the chopper is shut
 x1p inp platep ph1 ph1b vdd vss tgate
@@ -85,6 +95,25 @@ x2n inn platep ph2 ph2b vdd vss tgate
 xcinp snp platep vss mim100
 xcinn snn platen vss mim100
 
+* servo capacitors, 3 pF a side
+* C_s = C_in x 0.3 V / 1 V, so 300 mV of electrode offset needs the servo outputs 1 V apart, the
+* span that the integrator keeps 0.2 V from the rails at 1.62 V
+xcsp snp splatep vss mim30
+xcsn snn splaten vss mim30
+
+* servo chopper, ahead of the servo capacitors as the input chopper is ahead of Cin
+* sph1 takes vsp to the snp side; sph2 swaps; both are open while the input chopper is shut
+xs1p vsp splatep sph1 sph1b vdd vss tgate
+xs1n vsn splaten sph1 sph1b vdd vss tgate
+xs2p vsn splatep sph2 sph2b vdd vss tgate
+xs2n vsp splaten sph2 sph2b vdd vss tgate
+
+* servo plates parked on vcm while shut, the servo outputs' common mode
+* At release the plates step to vsp and vsn as the input plates step from their mean to the inputs,
+* so the two charges cancel and no common-mode charge is left on the summing nodes.
+xpkp splatep vcm sht shtb vdd vss tgate
+xpkn splaten vcm sht shtb vdd vss tgate
+
 * feedback: snp side drives onn, snn side drives onp
 xfbp snp onn rng rngb rstb pullb vcm vdd vss feedback
 xfbn snn onp rng rngb rstb pullb vcm vdd vss feedback
@@ -94,4 +123,6 @@ cw_platep platep vss 20f
 cw_platen platen vss 20f
 cw_snp snp vss 10f
 cw_snn snn vss 10f
+cw_splatep splatep vss 10f
+cw_splaten splaten vss 10f
 .ends front

@@ -81,3 +81,30 @@ def test_bad_spectra_and_ranges_raise():
         noise.input_referred(1e-14, 3e-14, 0.0)
     with pytest.raises(ValueError):
         noise.ktc_psd(27.0, 0.0, 10e3)
+
+
+def test_sampled_sum_takes_the_multiples_of_the_rate():
+    # A 3 kHz pole summed at f = 100 Hz over |f - n 10 kHz| is the even set of the test above,
+    # 1.28 of the low-frequency level, against 0.695 over the odd harmonics.
+    freq = log_grid(1, 1e9, 200)
+    corner = 3e3
+    psd = WHITE / (1 + (freq / corner) ** 2)
+    even = lorentzian_sum(100.0, corner, 0.0)
+    print(f"pole at 3 kHz, f = 100 Hz, sampled without demodulation: {even:.4f}")
+    assert noise.sampled_sum(freq, psd, 100.0, RATE) == pytest.approx(WHITE * even, rel=1e-3, abs=0)
+    assert abs(noise.sampled_sum(freq, psd, 100.0, RATE) / noise.odd_harmonic_sum(freq, psd, 100.0, RATE) - 1) > 0.3
+
+
+def test_sampled_white_noise_counts_f_itself():
+    # 100 Hz, then 9.9 and 10.1 kHz and so on: 1 + 2 x 9 aliases under 95 kHz, plus 99.9 kHz
+    freq = log_grid(10, 100e3, 20)
+    psd = np.full_like(freq, WHITE)
+    assert noise.sampled_sum(freq, psd, 100.0, RATE) == pytest.approx(20 * WHITE, rel=1e-12, abs=0)
+    held = noise.sampled_held_psd(freq, psd, 100.0, RATE)
+    assert held == pytest.approx(20 * np.sinc(0.01) ** 2 * WHITE, rel=1e-12, abs=0)
+
+
+def test_sampled_sum_refuses_a_spectrum_that_starts_above_f():
+    freq = log_grid(200, 100e3, 20)
+    with pytest.raises(ValueError):
+        noise.sampled_sum(freq, np.full_like(freq, WHITE), 100.0, RATE)

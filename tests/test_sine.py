@@ -130,6 +130,20 @@ def test_sinad_of_known_noise_and_harmonics():
     assert sine.sinad_db(time, signal + noise, TONE_HZ, 5e-3, 4) == pytest.approx(expected, abs=0.2)
 
 
+def test_sinad_over_half_a_period():
+    # noise alone: 1 mV rms against a 0.1 V peak tone reads 37 dB within the scatter of one draw,
+    # and a factor of two in the noise moves it by 6 dB
+    time = np.arange(0, 20e-3, 10e-6)
+    noise = np.random.default_rng(11).normal(0, 1e-3, len(time))
+    signal = tone(time, 0.1, 0.3, dc=0.9)
+    expected = 20 * np.log10(0.1 / np.sqrt(2) / 1e-3)
+    quiet = sine.sinad_db_half_period(time, signal + noise, TONE_HZ, 5e-3)
+    loud = sine.sinad_db_half_period(time, signal + 2 * noise, TONE_HZ, 5e-3)
+    print(f"half-period SINAD {quiet:.2f} dB against {expected:.2f} dB, {loud:.2f} dB with twice the noise")
+    assert quiet == pytest.approx(expected, abs=0.5)
+    assert quiet - loud == pytest.approx(20 * np.log10(2), abs=0.3)
+
+
 def test_ripple_beside_a_tone():
     time = uneven_time(30e-3, 2e-6)
     ripple = tone(time, 0.5e-3, 0.4, freq=CHOP_HZ) + tone(time, 0.3e-3, 1.1, freq=3 * CHOP_HZ)
