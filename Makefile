@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # d_cosim with simulation="ivlng" loads ivlng.so and ivlng.vpi from the
 # ngspice library folder (/usr/local/lib/ngspice here), so decks need no path.
 
-.PHONY: setup rtl seq flow layout views test check channel crossings dcrange datasheet clean
+.PHONY: setup rtl seq flow layout views test check channel crossings dcrange acquire datasheet clean
 
 # Python packages, the sequencer and the drawn core, which every bench simulates
 setup:
@@ -75,6 +75,10 @@ crossings: rtl layout
 # the linear range for a differential DC input, at the three corners, outside CI
 dcrange: rtl layout
 	signoff sim datasheet/dc_range.toml dc_range --corner tt,slow_cold,fast_hot --out $(BUILD)/dc_range
+
+# a 300 mV electrode offset taken up in FAST on transistors at tt, outside CI (about an hour of CPU)
+acquire: rtl layout
+	signoff sim datasheet/acquire.toml acquire --corner tt --out $(BUILD)/acquire
 
 # the datasheet's table, plots and run times from the last signoff run, named by LABEL
 SPEC := $(BUILD)/signoff/escalo/spec

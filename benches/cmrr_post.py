@@ -8,7 +8,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from escalo import rawfile, sine  # noqa: E402
 
-SETTLE = 2e-3
+# Both tones are fitted together over half a period of the 50 Hz common mode, from 2 ms. Against the
+# whole-period fits over 2 to 22 ms it moved the figure by the amount given in the bench's run
+# notes (doc/runtime.md); a start of 1 ms had moved the figure by 3.5 dB.
+START = 2e-3
+STOP = 12e-3
 
 
 def main():
@@ -18,11 +22,14 @@ def main():
     vcm = (plot["v(inp)"] + plot["v(inn)"]) / 2
     vout = plot["v(outp)"] - plot["v(outn)"]
 
-    # one 20 ms window holds whole periods of both tones
-    gain_dm = sine.gain_db(t, vdm, vout, 150.0, SETTLE, 3)
-    cm_in = sine.fit(t, vcm, 50.0, SETTLE, 1).amplitude
-    cm_out = sine.fit(t, vout, 50.0, SETTLE, 1).amplitude
-    gain_cm = 20 * np.log10(cm_out / cm_in)
+    # the differential gain must keep the input's sign
+    dm_in = sine.fit_tones(t, vdm, [150.0], START, STOP)[0]
+    cm_out, dm_out = sine.fit_tones(t, vout, [50.0, 150.0], START, STOP)
+    if not np.cos(dm_out.phase - dm_in.phase) > 0:
+        raise SystemExit("cmrr: the differential output is inverted or in quadrature")
+    gain_dm = 20 * np.log10(dm_out.amplitude / dm_in.amplitude)
+    cm_in = sine.fit_tones(t, vcm, [50.0], START, STOP)[0].amplitude
+    gain_cm = 20 * np.log10(cm_out.amplitude / cm_in)
     print(f"cmrr: differential gain {gain_dm:.3f} dB, common-mode gain {gain_cm:.3f} dB")
     print(f"cmrr_db = {gain_dm - gain_cm:.4g}")
 

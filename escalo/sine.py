@@ -103,6 +103,32 @@ def fit_half_period(t, y, freq, t0):
     return Fit(np.hypot(cosine, sine), np.arctan2(-sine, cosine), dc, residual_rms)
 
 
+def fit_tones(t, y, freqs, t0, t1):
+    """Fit y = dc + sum of amplitude_i * cos(2 pi f_i t + phase_i) over t0 to t1, jointly.
+
+    Over a window that holds no whole period of some tone the tones are not orthogonal, and a
+    joint fit still separates them exactly for pure tones on a constant. Returns one Fit a tone, in
+    the order of freqs, each with the common dc and residual.
+    """
+    freqs = [float(freq) for freq in freqs]
+    if not freqs or any(not freq > 0 for freq in freqs):
+        raise ValueError(f"frequencies must be positive, not {freqs}")
+    t = np.asarray(t, dtype=float)
+    inside = t[(t >= t0) & (t <= t1)]
+    native = 0
+    if len(inside) > 1 and inside[-1] > inside[0]:
+        native = round((t1 - t0) * (len(inside) - 1) / (inside[-1] - inside[0]))
+    least = POINTS_PER_PERIOD * ceil((t1 - t0) * max(freqs))
+    time, values = resample(t, y, t0, t1, max(native, least))
+    coefficients, residual_rms = _least_squares(time, values, freqs)
+    dc = coefficients[0]
+    fits = []
+    for index in range(len(freqs)):
+        cosine, sine = coefficients[1 + 2 * index], coefficients[2 + 2 * index]
+        fits.append(Fit(np.hypot(cosine, sine), np.arctan2(-sine, cosine), dc, residual_rms))
+    return fits
+
+
 def gain_db_half_period(t, vin, vout, freq, t0):
     """Signed gain in dB at freq, as gain_db, from fits over half a period from t0."""
     return _signed_gain(fit_half_period(t, vin, freq, t0), fit_half_period(t, vout, freq, t0))

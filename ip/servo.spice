@@ -116,8 +116,9 @@ xclrc ctrl vbp pull pullb vdd vss servo_switch
 
 * fast-settle conductance, a switched capacitor from each channel output to its input
 * 66 fF moved once a chop period is 0.33 nS, which with 10 pF puts the loop's crossover near
-* 300 Hz. It samples on the track windows, away from the chopper edges that kick the inputs. Unlike a weak-inversion pair, it stays linear while the channel output is clipped, so a
-* 300 mV step is taken up in tens of milliseconds rather than slewed over a second.
+* 300 Hz. It samples on the track windows, away from the chopper edges that kick the inputs. Unlike
+* a weak-inversion pair, it stays linear while the channel output is clipped, so a 300 mV step is
+* taken up in tens of milliseconds rather than slewed over a second.
 xcswp cswp vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xcswn cswn vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xsap cswp outp trka trkab vdd vss servo_switch

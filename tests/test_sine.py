@@ -144,6 +144,21 @@ def test_sinad_over_half_a_period():
     assert quiet - loud == pytest.approx(20 * np.log10(2), abs=0.3)
 
 
+def test_joint_fit_separates_two_tones_over_a_part_period():
+    # a 0.2 mV, 50 Hz tone under 190 mV at 150 Hz, over 10 ms: half a period of the lower tone
+    time = uneven_time(15e-3, 5e-6)
+    small = tone(time, 0.2e-3, 0.7, freq=50.0)
+    large = tone(time, 0.19, -0.4, freq=150.0)
+    for scale in (1.0, 2.0):
+        fits = sine.fit_tones(time, 0.5 + scale * small + large, [50.0, 150.0], 2e-3, 12e-3)
+        print(f"50 Hz read {1e3 * fits[0].amplitude:.5f} mV for {0.2 * scale:.1f} mV")
+        assert fits[0].amplitude == pytest.approx(0.2e-3 * scale, rel=1e-3)
+        assert fits[1].amplitude == pytest.approx(0.19, rel=1e-4)
+        assert fits[0].dc == pytest.approx(0.5, abs=1e-6)
+    with pytest.raises(ValueError):
+        sine.fit_tones(time, large, [], 2e-3, 12e-3)
+
+
 def test_ripple_beside_a_tone():
     time = uneven_time(30e-3, 2e-6)
     ripple = tone(time, 0.5e-3, 0.4, freq=CHOP_HZ) + tone(time, 0.3e-3, 1.1, freq=3 * CHOP_HZ)
