@@ -7,15 +7,19 @@ ibias ibias 0 100n
 
 * 100 mV 50 Hz common mode and 1 mV 150 Hz differential, 10 kOhm per side
 vcm cms 0 dc {vdd/2} sin({vdd/2} 0.1 50)
-vinp inps cms dc 0 sin(0 0.5m 150)
-vinn inns cms dc 0 sin(0 -0.5m 150)
+* The differential tone starts as SETTLE falls, because FAST takes up any signal below a few
+* hundred Hz and would leave the tone's value at its release as an offset.
+vinp inps cms dc 0 sin(0 0.5m 150 2m)
+vinn inns cms dc 0 sin(0 -0.5m 150 2m)
 rinp inps inp 10k
 rinn inns inn 10k
 
 vclk clk 0 pulse(0 {vdd} 12u 5n 5n 3.12u 6.25u)
 vrstn rst_n 0 pwl(0 0 60u 0 60.005u {vdd})
 vrange range 0 pwl(0 0 10u {vdd})
-vsettle settle 0 0
+* SETTLE held from 0.5 ms to 2 ms, after the reset, as the datasheet's power-up asks, so the servo
+* takes up its own offset, which a mismatch sample passes to the input as the power-on clear ends
+vsettle settle 0 pwl(0 0 0.5m 0 0.505m {vdd} 2m {vdd} 2.005m 0)
 
 xdut vdd 0 inp inn outp outn ibias clk rst_n range settle escalo
 cloadp outp 0 10p
@@ -34,7 +38,7 @@ set num_threads=1
 
 * d_cosim loads the sequencer from the working folder
 shell ln -sf "$ROOT/build/rtl/seq_cosim.vvp" seq_cosim.vvp
-tran 1u 22m uic
+tran 1u 12.5m uic
 write cmrr.raw v(inp) v(inn) v(outp) v(outn)
 .endc
 .end

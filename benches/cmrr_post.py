@@ -8,11 +8,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from escalo import rawfile, sine  # noqa: E402
 
-# Both tones are fitted together over half a period of the 50 Hz common mode, from 2 ms. Against the
-# whole-period fits over 2 to 22 ms it moved the figure by the amount given in the bench's run
-# notes (doc/runtime.md); a start of 1 ms had moved the figure by 3.5 dB.
-START = 2e-3
-STOP = 12e-3
+# Both tones are fitted together over half a period of the 50 Hz common mode, from 0.5 ms after
+# SETTLE falls. The whole-period fits over 2 to 22 ms that this replaces had needed a 2 ms start.
+START = 2.5e-3
+STOP = 12.5e-3
 
 
 def main():

@@ -8,9 +8,9 @@ from escalo import offset, rawfile, sine  # noqa: E402
 
 FCHOP = 5e3
 
-# each step's mean is taken over its last 1 ms, five whole chop periods, 1 ms after the step
-# Two samples at tt moved by under 0.01 uV against a 2 ms window 2 ms after the step.
-STEPS = {"zero": 1.5e-3, "pos": 3.5e-3, "neg": 5.5e-3}
+# each step's mean is taken over its last 1 ms, five whole chop periods, 0.6 ms after the step or
+# 0.5 ms after SETTLE falls
+STEPS = {"zero": 2.7e-3, "pos": 4.3e-3, "neg": 5.9e-3}
 WINDOW = 1e-3
 
 

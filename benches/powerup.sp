@@ -9,8 +9,10 @@ vdd vdd 0 pwl(0 0 10u {vdd})
 ibias ibias 0 100n
 
 * 1 mV peak at 100 Hz through 10 kOhm per side, electrodes at mid-supply, offset stepped in 1 us
+* The tone pauses while SETTLE is held and restarts at zero phase as it falls, because FAST takes up
+* any signal below a few hundred Hz and would keep the tone's value at its release as an offset.
 vmid mid 0 {vdd/2}
-btone tone 0 v = 0.5m*sin(2*pi*100*time) + 0.5*{offset}*min(max((time - toffset)/1u, 0), 1)
+btone tone 0 v = 0.5m*(time < toffset ? sin(2*pi*100*time) : time < toffset + tsettle ? 0 : sin(2*pi*100*(time - toffset - tsettle))) + 0.5*{offset}*min(max((time - toffset)/1u, 0), 1)
 einp inps mid tone 0 1
 einn inns mid tone 0 -1
 rinp inps inp 10k

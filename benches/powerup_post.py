@@ -52,8 +52,9 @@ def main():
           f"output offset {1e3 * offset_out.dc:.2f} mV")
     sinad = 20 * np.log10(offset_out.amplitude / np.sqrt(2) / offset_out.residual_rms)
 
-    # residual: output minus the settled tone, averaged over each chop period from SETTLE's rise
-    tone = offset_out.amplitude * np.cos(2 * np.pi * TONE * t + offset_out.phase)
+    # residual: output minus the settled tone, which the deck pauses while SETTLE is high, averaged
+    # over each chop period from SETTLE's rise
+    tone = np.where(t >= OFFSET_START, offset_out.amplitude * np.cos(2 * np.pi * TONE * t + offset_out.phase), 0.0)
     ends, held = settle.moving_mean(t, vout - tone, OFFSET_STEP, end, 1 / FCHOP)
     final = offset_out.dc
     outside = np.abs(held - final) > SETTLE_BAND

@@ -16,6 +16,13 @@ powerup bench outside CI, while the core was drawn. Findings 25 to 28 were met w
 sequencer's flow and the datasheet's runs were built. None of them changes the plan's blocks or
 phases, so no further reading of the plan was made.
 
+The plan then gained a DC servo loop, and its new section was read by one more reader who had the
+specification, the plan, the earlier rounds and the built channel, and who worked by hand from the
+built values. That reading gave findings 29 to 33. Findings 34 and 35 were met while the servo was
+simulated. Findings 36 to 46 come from a reading of the drawn core, the model, the measurement code
+and the flow of commit 5f904cc, from its GDS, its extraction and runs of its benches, and were
+repaired with the servo.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 34 24
@@ -277,3 +284,166 @@ phases, so no further reading of the plan was made.
        0.117 ns of hold slack at the fast corner with a 5% derate (sign-off run of commit
        72dc2b8).
      - the flow bench's ``hold_fast_ns`` and ``hold_slow_ns``.
+   * - 29
+     - Servo chopper on the summing-node side of C_s. Both summing nodes sit at the same virtual
+       ground, so swapping C_s between them moves almost no charge while 300 mV of offset brings
+       3 pC an edge through C_in, and the shared PH1 and PH2 would close all four servo switches
+       during reset and join the servo's outputs.
+     - high
+     - The servo chopper sits between the integrator's outputs and C_s, as the input chopper sits
+       ahead of C_in, on phases of its own (SPH1, SPH2) that are open while the input chopper is
+       shut. While shut, both C_s plates are parked on vcm, the servo's common mode, so that they
+       step to the servo outputs when the input plates step to the inputs.
+     - powerup's servo segment at every corner and at -300 mV at tt; stab with C_s and the servo
+       chopper in place.
+   * - 30
+     - Leakage at the integrator's inputs becomes channel offset through the input pseudo-resistors,
+       and a net leak above their saturation current drives the servo to a rail. A minimal
+       junction reverse-biased by 0.5 V leaks 9 fA at tt and 80 fA at fast_hot in the kit's models,
+       against 0.6 and 67 fA of saturation current in one pseudo-resistor element.
+     - high
+     - No junction on an integrator input or capacitor node sees a bias: the pseudo-resistors sit
+       in wells of their own, and the FAST switches are lvt PMOS in floating wells whose far sides
+       are parked on the channel outputs, the inputs' own DC level. The power-on clear joins the
+       inputs to the outputs' mean through the same switches.
+     - servo prints ``held_uv`` (10 fixed-seed samples at tt) and ``leak_mv`` (every corner), from
+       an operating point with gmin at 1e-15 S.
+   * - 31
+     - Noise budget. C_s raises the channel's noise gain by about 1.25, and the servo's own output
+       noise enters as (C_s / C_in) v_s, sampled by the track-and-hold with every alias of the
+       10 kHz sample rate.
+     - medium
+     - The servo's noise is estimated from its own ``.noise`` run, summed over every multiple of
+       10 kHz and referred by C_s / C_in = 0.3. The first stage's loads and the output devices are
+       four W 4, L 20 devices in series, in strong inversion, to keep their flicker noise down
+       (failure note "Servo noise of 472 nV/rtHz"). The servo adds 112 to 133 nV/rtHz, over the
+       plan's 60, and the estimate is 158 to 172 nV/rtHz at the three corners (``signoff sim`` on
+       2026-12-24), under the specification's 200.
+     - noise prints ``vn_nv`` with the servo folded in, and ``vn_servo_nv``.
+   * - 32
+     - Fast settle as a shorter time constant of the same pseudo-resistor spreads with it, and a
+       weak-inversion transconductance defined by its bias is linear over only about 35 mV: at a
+       crossover near 300 Hz it slews a 1 V servo swing for about 0.4 s.
+     - high
+     - FAST adds a switched capacitor of 66 fF, moved once a chop period on the track windows, from
+       each channel output to its integrator input. Its conductance (0.33 nS) is set by a capacitor
+       and the clock, not by the pseudo-resistor or a bias, and it stays linear while the channel's
+       output is clipped. This departs from a transconductance defined by the bias.
+     - model prints ``fast_crossover_hz`` and ``fast_margin_deg`` at every corner; servo prints
+       ``fast_residual_mv``; ``make acquire`` (outside CI).
+   * - 33
+     - CPU. A FAST window after every reset and range change would push every fit later.
+     - high
+     - FAST follows only the SETTLE pin, and the servo's test extends the powerup bench, fitted
+       over half periods. The offset and cmrr benches hold SETTLE after power-up (finding 35).
+     - ``.ci/run``'s CPU total.
+   * - 34
+     - 300 mV of electrode offset against the servo's sampled noise. Each chopper edge takes about
+       3 pC from the servo outputs. To keep the OTA out of its clamp, the outputs must give it back
+       within about 15 us, which needs a class-A current of about 300 nA a side and a bandwidth at
+       which the servo's noise folds to about 300 nV/rtHz at the input. A servo quiet enough for the
+       noise row gives the charge back over tens of microseconds, and the OTA's common mode falls
+       with its clamped swing at each edge.
+     - high
+     - Not fixed in this round. The servo is built for the noise row, and its 300 mV rows stay in
+       the pending list with their figures after four recorded designs (failure note "300 mV of
+       electrode offset against the servo's noise"). A coarse capacitive DAC switched from the
+       rails, with the analog servo taking up its last step, would deliver the charge from stiff
+       sources; it changes the plan. The CMFB that follows the outputs' mean, planned with the
+       core's repairs, removes the common-mode fall.
+     - powerup's servo segment at every corner and at -300 mV at tt; ``make acquire``.
+   * - 35
+     - The servo's own offset reaches the input at power-up. When the power-on clear ends, the
+       integrator restores its virtual ground and its outputs move by its input offset times
+       (C_int + C_x) / C_int, C_x the capacitance at its inputs, which enters the summing
+       nodes as 0.3 of that. With normal mode's
+       time constant it stays for tens of seconds. Three fixed-seed samples of the offset bench
+       read 12 to 287 uV.
+     - high
+     - The clear joins both integrator inputs to the channel outputs' mean, so the channel's own
+       output during reset does not enter the integrator, and the datasheet's power-up holds SETTLE
+       for 2 ms after reset, which the offset and cmrr benches follow.
+     - offset (10 samples) and cmrr (5 samples) at tt.
+   * - 36
+     - The model's 0.5 Hz flatness could not fail: the pseudo-resistor across C_fb entered only as a
+       constant droop, so ``flat_db`` read the follower's pole alone.
+     - medium
+     - The servo is a state of the model, with both modes' parameters from block simulations, so
+       the 0.5 Hz gain reads the servo's corner. The feedback pseudo-resistor's droop is taken as
+       its periodic steady state, about T / (4 tau) a half period.
+     - model ``flat_db`` and ``corner_hz`` at every corner.
+   * - 37
+     - The model's tests accepted a ripple from 0.1 to 1.0 of the held level, so a factor of two
+       passed.
+     - low
+     - The ripple is held within 5% of (4 / pi) x held x abs(H(5 kHz)); a 1 kHz gain test and a
+       seeded noise test were added.
+     - tests/test_model.py in the meas bench.
+   * - 38
+     - The model bench typed the sequencer's timing into its demodulator deck with ideal pulses.
+     - low
+     - That block simulation is driven by the sequencer in d_cosim and the switch drivers, and the
+       track end and read delay are read from the run's own edges.
+     - model ``t_track_end``, ``t_read`` in its parameter file.
+   * - 39
+     - The flow's timing script set the derates after the SDC that already set them.
+     - low
+     - The script times with the SDC's derates alone and fails unless early 0.95 and late 1.05 are
+       in force exactly once. OpenSTA replaces a derate rather than compounding it, so the earlier
+       slacks had been timed at 5%.
+     - flow at its slow and fast corners.
+   * - 40
+     - The datasheet promised a settling time after a range change that no bench measured.
+     - low
+     - The channel bench prints ``range_settle_ms``, the time until the 100 Hz output stays within
+       2% of its settled tone.
+     - channel at every corner (printed, no row).
+   * - 41
+     - The performance table's netlist column printed signoff's label "schematic" for rows whose
+       OTA and demodulator are extracted.
+     - low
+     - The column lists the blocks simulated, extracted and schematic, from each bench's deck or
+       cells and the configuration's layout keys.
+     - ``make datasheet``.
+   * - 42
+     - The demodulator's layout did not cancel its own clock charge: trkb coupled 88 aF to held_bp
+       against 14 aF to held_bn, trkb and trkab coupled 75 and 99 aF to dp and dn against 5 aF, the
+       held tracks ran unshielded (13.7 fF between held_ap and held_bp), and the output carried
+       -0.79 mV of offset at tt where the schematic gives -0.001 mV. The boost at slow_cold was
+       5.41 dB.
+     - medium
+     - Bank B's track and read lines mirror bank A's, vss shields run between the held tracks and
+       past dp and dn, the Cgp and level-shift MIMs have a common centroid of their own, and Cgp is
+       trimmed for the held node's whole capacitance. The couplings now match within 0.1 aF, the
+       offset is -0.011 mV at tt, and the boost is 6.17 to 6.84 dB (extraction and ``signoff sim``
+       on 2026-12-24).
+     - demod.toml (DRC, LVS, boost at three corners); dtpa; offset.
+   * - 43
+     - The layout script placed rows at fixed coordinates, so a longer device shorted or merged
+       diffusions and the run still wrote its GDS.
+     - medium
+     - Each row is placed from the one before with pitches derived from W and L, and the script
+       stops without writing any GDS where two rows or devices overlap.
+     - tests/test_layout.py.
+   * - 44
+     - A fresh clone could not run the README's main job after ``make setup``, and the job printed
+       nothing for 14 minutes.
+     - low
+     - ``make setup`` draws the core, ``make channel`` depends on it, and the channel deck prints
+       its simulated time every millisecond.
+     - the README's commands on a fresh clone.
+   * - 45
+     - The raw-file reader accepted a transient whose binary data had 64 bytes inverted, with its
+       time axis running backwards.
+     - medium
+     - The reader refuses a scale that does not increase; the test names the garbling it still
+       cannot see.
+     - tests/test_rawfile.py.
+   * - 46
+     - The noise estimate was right at tt by two errors that cancel: the white fold (1 + 2h) with
+       h = 1 against 3.53 from the spectrum's own aliases, and the tracking gain at 5 kHz against
+       the settled gain.
+     - medium
+     - The estimate sums the spectrum at every alias of the demodulated 10 kHz samples and refers
+       the noise by the settled gain.
+     - noise at every corner; tests/test_noise.py.

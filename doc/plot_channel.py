@@ -16,7 +16,7 @@ from escalo import rawfile  # noqa: E402
 # range: 100 Hz segment of the channel bench's record (s)
 SEGMENTS = {
     "high range (RANGE = 1)": (0.0, 11e-3),
-    "low range (RANGE = 0)": (18.6667e-3, 30.6667e-3),
+    "low range (RANGE = 0)": (15.3333e-3, 27.3333e-3),
 }
 
 

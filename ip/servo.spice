@@ -128,12 +128,14 @@ xsbn cswn gn trkb trkbb vdd vss servo_switch
 
 * input switches, lvt PMOS each in a floating n-well of its own, so no junction on an input sees a
 * bias; the far side is parked on its channel output, the input's own DC level, except in FAST
-* The power-on clear closes both switches, which sets each input to its channel output's level
-* within the reset rather than through the pseudo-resistors over hours.
+* The power-on clear closes both switches and joins the two far sides, which sets both inputs to
+* the channel outputs' mean within the reset rather than through the pseudo-resistors over hours,
+* and brings no differential of the outputs into the integrator.
 xjoinp xp joinb gp wellp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xjoinn xn joinb gn welln sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xparkp gp fastb outp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xparkn gn fastb outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xequal gp gn pull pullb vdd vss servo_switch
 
 * wire loads
 cw_xp xp vss 5f

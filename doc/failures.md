@@ -207,3 +207,59 @@ slews on the follower's 3 nA sink, so half a millisecond is too short. Fix: each
 1.2 ms and the steps are 0.5 mV (high range) and 2 mV (low range). The output then moves by under
 0.27 mV over the last chop period, and the small-signal gain is 45.63 dB at tt (`make dcrange` on
 2026-12-23).
+
+## Servo outputs past both rails (servo bench, slow_cold and fast_hot)
+The first FAST run of the servo bench left 38 V and 127 V of output error at slow_cold and fast_hot,
+and the servo outputs read -0.36 V and 2.03 V. Cause: the bench stood in for the channel by its
+DC gain alone, unclipped and present through the clear, so the servo's start-up transient came back
+57 times larger, and the stand-in's sign was that of an inverting channel. Fix: the stand-in has
+the channel's polarity, clips at 0.6 V differential as the channel's output does, and carries
+nothing until the reset would end. The bench then leaves 0.25 to 0.40 mV at the three corners
+(`signoff sim`, 2026-12-24).
+
+## Integrator inputs dragged 0.35 V after the clear (servo bench, fast_hot)
+After a clear that joined the two servo outputs, the integrator's inputs fell from 0.50 to 0.15 V
+within 2 ms at fast_hot. Cause: the clear left the outputs' common mode where the two output
+currents balanced (1.04 V), the common-mode loop then took it to vcm (0.71 V), and the 10 pF
+integrating capacitors carried the step onto the inputs, whose own DC path is the pseudo-resistors
+(hours). Fix: the clear ties each output to vcm and the common-mode control to a replica of the
+output branch, which leaves the switched-capacitor loop at its balance, and it joins each input to
+its channel output through the FAST switches. The inputs then stay within 20 mV of the outputs'
+level.
+
+## FAST held the servo still (channel, tt)
+With the first switched-capacitor FAST path the servo output moved by 0.5 mV in 1.5 ms while the
+channel output sat 170 mV off. Cause: the capacitor sampled the channel output and dumped into the
+integrator on the chopper phases, the instants at which each chopper edge kicks the integrator's
+inputs by 60 to 100 mV through its capacitors. Fix: the switched capacitor and the common-mode loop
+run on the track windows, which leave out the chopper edges and keep running through a reset.
+
+## Servo noise of 472 nV/rtHz at the input (noise, tt)
+The first servo's own noise, referred to the input as the channel samples it, was 472 nV/rtHz and
+took the noise estimate to 483 nV/rtHz. Cause: flicker noise of the first stage's load diodes and
+the output devices, NMOS of 4 um2 each in weak inversion, which gave the servo's output 1.3 uV/rtHz
+at 100 Hz, 14 times the input pair's own. ngspice's noise contributions at 100 Hz named the loads,
+each about 200 nV/rtHz at the output. Fix: the loads and output devices are four W 4, L 20 devices
+in series a side, in strong inversion. A drain current's flicker noise falls with the square of
+the length, and the loads' gm is a tenth of the pair's. The servo's noise is 112 to 133 nV/rtHz at
+the three corners, and the estimate 158 to 172 nV/rtHz (`signoff sim`, 2026-12-24).
+
+## 300 mV of electrode offset against the servo's noise (powerup, tt)
+Each chopper edge moves C_s times the servo's differential output, about 3 pC at 300 mV, and the
+summing nodes see whatever part of it the servo outputs do not deliver at once. The OTA is then
+clamped until the servo outputs recover, and its common mode falls with the differential swing
+(the CMFB's shared tail, entry 24 of the design review). The servo's own noise, sampled by the
+channel, needs a low output bandwidth. Four designs were simulated at tt with the same offset step
+and preset (the first three with a FAST window that ended before the residual settled):
+1. Class-A output of 100 nA a side and 20 pF across the outputs: the gain with the offset fell by
+   3.4 dB, and the OTA's output swung 1.2 V peak to peak at each edge.
+2. The same with 60 pF across the outputs: the gain fell by 1.3 dB, with 1.0 V peak to peak.
+3. Class-A output of 300 nA a side and 20 pF: the outputs recovered within 12 us of each edge and
+   the gain moved by +0.13 dB, but the servo's noise was 312 nV/rtHz at the input, which breaks the
+   specification's noise row.
+4. As built, with the low-noise loads, 100 nA a side and 20 pF: in the powerup bench's servo
+   segment at tt the gain moved by 0.001 dB, but the residual was still 107 mV off after 3 ms of
+   SETTLE, and the SINAD was 27.1 dB with the output near its linear limit.
+The servo rows stay in the pending list with these figures. A coarse capacitive DAC driven from the
+rails, with the analog servo taking up only its last step, delivers the charge from stiff sources
+and leaves a small C_s for the analog part; it changes the plan.
