@@ -138,19 +138,7 @@ xota vcm vcm ota_p ota_n ota_p ota_n vcm vbn ibias vdd 0 ota
 * the channel's DC gain closes the servo's loop for the operating point; above a few Hz it takes
 * nothing, and the channel's own noise is left to the other decks
 {channel}
-vfastb fastb 0 {vdd}
-vjoinb joinb 0 {vdd}
-vpull pull 0 0
-vpullb pullb 0 {vdd}
-vtrka trka 0 {vdd}
-vtrkab trkab 0 0
-vtrkb trkb 0 0
-vtrkbb trkbb 0 {vdd}
-xservo outp outn vsp vsn joinb fastb pull pullb trka trkab trkb trkbb vcm vbn ibias vdd 0 servo
-
-* DC stand-in of the switched-capacitor common-mode loop, noiseless, as that loop's noise is common mode
-bcontrol xservo.ctrl 0 v = v(xservo.vbp) + 2*((v(vsp) + v(vsn))/2 - v(vcm))
-
+{normal_mode}
 * C_s from each output to the summing node, which the OTA holds at AC ground
 xcsp 0 vsp 0 mim30
 xcsn 0 vsn 0 mim30
@@ -175,7 +163,8 @@ def servo_psd(folder, env):
         raise SystemExit("noise: the servo deck's input source was not found")
     with open(deck, "w") as handle:
         handle.write(SERVO_DECK.format(header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd,
-                                       channel=stand_in, raw=raw))
+                                       channel=stand_in, raw=raw,
+                                       normal_mode=servo_bench.NORMAL_MODE.format(vdd=vdd)))
     print("noise: ngspice on the servo's output")
     spice.run(deck, folder, "the servo's output", "noise")
     if not os.path.exists(raw):

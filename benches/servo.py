@@ -32,6 +32,21 @@ FAST_STOP = 3.5e-3
 # Node currents near 1e-18 A set the held offset, so the operating point lowers gmin to 1e-15 S,
 # under the pseudo-resistors' conductance at every corner; ngspice's default 1e-12 S would stand a
 # 1 TOhm path beside each of them.
+# the servo in normal mode with bank A tracking, shared with the noise bench
+# The switched-capacitor common-mode loop's capacitors hold no DC, so a noiseless DC stand-in of that
+# loop gives the operating point; its noise would be common mode alone.
+NORMAL_MODE = """vfastb fastb 0 {vdd}
+vjoinb joinb 0 {vdd}
+vpull pull 0 0
+vpullb pullb 0 {vdd}
+vtrka trka 0 {vdd}
+vtrkab trkab 0 0
+vtrkb trkb 0 0
+vtrkbb trkbb 0 {vdd}
+xservo outp outn vsp vsn joinb fastb pull pullb trka trkab trkb trkbb vcm vbn ibias vdd 0 servo
+bcontrol xservo.ctrl 0 v = v(xservo.vbp) + 2*((v(vsp) + v(vsn))/2 - v(vcm))
+"""
+
 HOLD_DECK = """Escalo servo, held offset in normal mode
 .include {header}
 .include {netlist}
@@ -44,20 +59,7 @@ ibias ibias 0 100n
 xota vcm vcm ota_p ota_n ota_p ota_n vcm vbn ibias vdd 0 ota
 
 {channel}
-* normal mode, bank A tracking
-vfastb fastb 0 {vdd}
-vjoinb joinb 0 {vdd}
-vpull pull 0 0
-vpullb pullb 0 {vdd}
-vtrka trka 0 {vdd}
-vtrkab trkab 0 0
-vtrkb trkb 0 0
-vtrkbb trkbb 0 {vdd}
-xservo outp outn vsp vsn joinb fastb pull pullb trka trkab trkb trkbb vcm vbn ibias vdd 0 servo
-
-* DC stand-in of the switched-capacitor common-mode loop, whose capacitors hold no DC
-bcontrol xservo.ctrl 0 v = v(xservo.vbp) + 2*((v(vsp) + v(vsn))/2 - v(vcm))
-
+{normal_mode}
 .control
 set num_threads=1
 op
@@ -115,11 +117,7 @@ def channel(disturbance):
 
 
 def simulate(folder, name, text, what):
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    print(f"servo: ngspice on {what}", flush=True)
-    return spice.run(deck, folder, what, "servo")
+    return spice.write_and_run(folder, name, text, what, "servo")
 
 
 def printed(log, name):
@@ -137,7 +135,8 @@ def main():
     print(f"servo: corner {env.get('SIGNOFF_CORNER', '?')}, {vdd} V, {env['SIGNOFF_TEMP']} C", flush=True)
 
     # normal mode: the output at which the integrator's input current is zero
-    log = simulate(folder, "servo_hold", HOLD_DECK.format(channel=channel(0.0), **common), "the held offset")
+    hold = HOLD_DECK.format(channel=channel(0.0), normal_mode=NORMAL_MODE.format(vdd=vdd), **common)
+    log = simulate(folder, "servo_hold", hold, "the held offset")
     held = printed(log, "v(outp)-v(outn)")
     leakage = printed(log, "v(outp)-v(xservo.xp)-v(outn)+v(xservo.xn)")
     low, high = printed(log, "v(vsp)"), printed(log, "v(vsn)")

@@ -1,4 +1,5 @@
 """ngspice runs of the command benches."""
+import os
 import subprocess
 
 
@@ -13,3 +14,12 @@ def run(deck, folder, what, bench):
     if result.returncode != 0 or errors:
         raise SystemExit(f"{bench}: ngspice failed on {what}: {errors[:1]}")
     return log
+
+
+def write_and_run(folder, name, text, what, bench):
+    """Write text as the deck name.sp in folder, report it and run it as run does."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    print(f"{bench}: ngspice on {what}", flush=True)
+    return run(deck, folder, what, bench)
