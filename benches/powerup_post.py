@@ -42,12 +42,14 @@ def main():
 
     # With the offset the output may be clipped or inverted, so the servo's figures come from the
     # fitted amplitudes and report a failure as a figure rather than stopping the run.
-    zero_fit = sine.fit_half_period(t, vin, TONE, ZERO_START)
+    zero_in = sine.fit_half_period(t, vin, TONE, ZERO_START)
+    zero_out = sine.fit_half_period(t, vout, TONE, ZERO_START)
     offset_in = sine.fit_half_period(t, vin, TONE, OFFSET_START)
     offset_out = sine.fit_half_period(t, vout, TONE, OFFSET_START)
-    zero_out = sine.fit_half_period(t, vout, TONE, ZERO_START)
-    offset_gain = 20 * np.log10((offset_out.amplitude / offset_in.amplitude) / (zero_out.amplitude / zero_fit.amplitude))
-    shift = np.degrees(np.angle(np.exp(1j * ((offset_out.phase - offset_in.phase) - (zero_out.phase - zero_fit.phase)))))
+    zero_ratio = zero_out.amplitude / zero_in.amplitude
+    offset_gain = 20 * np.log10(offset_out.amplitude / offset_in.amplitude / zero_ratio)
+    turn = (offset_out.phase - offset_in.phase) - (zero_out.phase - zero_in.phase)
+    shift = np.degrees(np.angle(np.exp(1j * turn)))
     print(f"powerup: with the offset the gain moves {offset_gain:.3f} dB and the phase {shift:.1f} degrees; "
           f"output offset {1e3 * offset_out.dc:.2f} mV")
     sinad = 20 * np.log10(offset_out.amplitude / np.sqrt(2) / offset_out.residual_rms)
