@@ -13,7 +13,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, BENCHES)
 
 import noise as noise_bench  # noqa: E402
-from escalo import edges, rawfile, sine, spice  # noqa: E402
+import servo as servo_bench  # noqa: E402
+from escalo import edges, rawfile, settle, sine, spice  # noqa: E402
 
 # bench clock of 160 kHz, which the sequencer divides by 32
 CLOCK_PERIOD = 6.25e-6
@@ -35,9 +36,11 @@ AMPLITUDE = 1e-3
 GAIN_TONE = 100.0
 FLAT_TONE = 0.5
 
-# Each model record settles for one period and at least 2 ms (16 follower time constants), then
-# logs one whole period with at least 2000 points, and never more than 16 points a held sample.
+# Each model record settles for two periods and at least 2 ms (16 follower time constants), then
+# logs one whole period with at least 2000 points, and never more than 16 points a held sample. Two
+# periods let the servo's start from zero die away at 0.5 Hz where its corner is highest.
 SETTLE = 2e-3
+SETTLE_PERIODS = 2
 LEAST_POINTS = 2000
 MOST_POINTS_PER_HOLD = 16
 
@@ -64,6 +67,41 @@ DEMOD_STOP = 650e-6
 # lowest point of the .ac sweep, where the OTA's gain and the pseudo-resistor are read
 SWEEP_START = 0.5
 
+# half the drive of the servo's pseudo-resistor chain at each point: the slope at 0 V from +-2 mV and
+# +-4 mV across the chain, and the current at 0.3 V; each is read after 40 s and 80 s, which must
+# agree within 2%
+# The elements carry 1e-17 A at 0.15 V each at slow_cold, where the simulator gives four like
+# elements 1.41 to 1.83e-17 A, so their currents may spread by 40% and their mean is taken.
+CHAIN_SLOPE_HALVES = (1e-3, 2e-3)
+CHAIN_LARGE = 0.3
+CHAIN_READS = (40.0, 79.9)
+CHAIN_STOP = 80.0
+CHAIN_SETTLED = 0.02
+CHAIN_SPREAD = 0.4
+
+# the FAST run: clear, FAST, then the output difference reversed between a track window's end and the
+# next transfer; vsp - vsn is read 10 us into each chop period, where no switch moves, over five
+# periods of each sign
+FAST_CLEAR_END = 200e-6
+FAST_START = 300e-6
+FAST_INPUT = 20e-3
+FAST_REVERSE = 1.5e-3
+FAST_READS = ((0.41e-3, 1.41e-3), (1.61e-3, 2.61e-3))
+FAST_STOP = 2.65e-3
+
+# the OTA's clamp with this differential input, and the input where it must already be near it
+CLAMP_INPUT = 0.3
+CLAMP_CHECK = 0.2
+
+# recovery records: a 300 mV differential DC step in the high range, the output's 250 mV linear range
+# and 1% of it as the band, its means taken over one chop period
+# The model's integrator has no offset, so the output's mean recovers to zero.
+RECOVERY_STEP = 0.3
+RECOVERY_STEP_TIME = 5e-3
+LINEAR_RANGE = 0.25
+RECOVERY_BAND = 0.01 * LINEAR_RANGE
+NORMAL_RECORD = 10.0
+
 # plausible range of every parameter of the model
 PLAUSIBLE = {
     "a_0": (1e3, 1e6),
@@ -80,6 +118,12 @@ PLAUSIBLE = {
     "v_n_hi": (10e-9, 1e-6),
     "v_n_lo": (10e-9, 2e-6),
     "v_os": (-20e-3, 20e-3),
+    "c_s": (1.5e-12, 6e-12),
+    "c_int": (5e-12, 20e-12),
+    "r_in": (1e11, 1e17),
+    "i_sat": (1e-18, 1e-11),
+    "g_f": (0.1e-9, 1e-9),
+    "y_clip": (0.2, 3.0),
 }
 PLAUSIBLE_GAIN_DB = (20.0, 60.0)
 
@@ -145,7 +189,7 @@ rinn mid inn 10k
 
 * chopper static in PH1, range set by the control script, bank A tracking
 {tracking_channel}
-* probes of the input capacitor and both feedback networks, held at a copy of vcm
+* probes of the input capacitor, both feedback networks, C_s and C_int, held at a copy of vcm
 ecopy vcmcopy 0 vcm 0 1
 vcin_top cin_top vcmcopy dc 0 ac 1
 vcin_bot cin_bot vcmcopy dc 0
@@ -158,6 +202,12 @@ xfbh fbh_sn fbh_on high low vdd vdd vcmcopy vdd 0 feedback
 vfbl_on fbl_on vcmcopy dc 0 ac 1
 vfbl_sn fbl_sn vcmcopy dc 0
 xfbl fbl_sn fbl_on low high vdd vdd vcmcopy vdd 0 feedback
+vcs_top cs_top vcmcopy dc 0 ac 1
+vcs_bot cs_bot vcmcopy dc 0
+xcs cs_top cs_bot 0 mim30
+vcint_top cint_top vcmcopy dc 0 ac 1
+vcint_bot cint_bot vcmcopy dc 0
+xcint cint_top cint_bot 0 servo_mim
 
 * follower into 10 pF at the held level of the demodulator run
 vbuf_in buf_in 0 dc {buffer_level} ac 1
@@ -180,7 +230,9 @@ let vp = v(xfront.platep) - v(xfront.platen)
 let cin_admittance = i(vcin_bot)/(v(cin_top) - v(cin_bot))
 let fbh_admittance = i(vfbh_sn)/(v(fbh_on) - v(fbh_sn))
 let fbl_admittance = i(vfbl_sn)/(v(fbl_on) - v(fbl_sn))
-write model_ac_high.raw vo vs vp cin_admittance fbh_admittance fbl_admittance
+let cs_admittance = i(vcs_bot)/(v(cs_top) - v(cs_bot))
+let cint_admittance = i(vcint_bot)/(v(cint_top) - v(cint_bot))
+write model_ac_high.raw vo vs vp cin_admittance fbh_admittance fbl_admittance cs_admittance cint_admittance
 
 * low range at the chopping frequency
 alter vrng dc = 0
@@ -209,6 +261,100 @@ set num_threads=1
 op
 let vos = v(onp) - v(onn)
 print vos
+.endc
+.end
+"""
+
+CHAIN_DECK = """Escalo model parameters: servo input pseudo-resistor chain
+.include {header}
+.include {netlist}
+
+* ngspice puts gmin across every junction, 1e-12 S by default. Even 1e-15 S carries two thirds of the
+* chain's small-signal current at slow_cold and 18% of its current at 0.3 V at tt, so gmin is 1e-18 S
+* here; from 1e-17 S it moves the slope by 1% at slow_cold.
+.options gmin=1e-18
+
+* Each chain is two elements, as one side of the servo's input, driven symmetrically about ground and
+* held until the floating wells settle. The middle node is held at ground, its level by symmetry,
+* because between two saturated elements it has no defined level: left free, it had not settled
+* after 80 s at slow_cold. .dc and .op are not used, as they left the wells and the middle node on
+* false solutions (at tt the middle at 29% of the drive where it must sit at half, at slow_cold
+* picoamperes at 0.3 V).
+{chains}
+.control
+set num_threads=1
+tran 10m {stop} 0 50m
+{reads}.endc
+.end
+"""
+
+FAST_DECK = """Escalo model parameters: servo in FAST
+.include {header}
+.include {netlist}
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+ibias ibias 0 100n
+
+* OTA for vcm and the bias lines only
+xota vcm vcm ota_p ota_n ota_p ota_n vcm vbn ibias vdd 0 ota
+
+* channel outputs at the followers' level, their difference reversed once, through 10 kOhm into 10 pF
+voutp outp_source 0 pwl(0 {high} {reverse} {high} {reverse_edge} {low})
+voutn outn_source 0 pwl(0 {low} {reverse} {low} {reverse_edge} {high})
+routp outp_source outp 10k
+routn outn_source outn 10k
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+* power-on clear, then FAST
+vpull pull 0 pwl(0 {vdd} {clear_end} {vdd} {clear_edge} 0)
+epullb pullb 0 vdd pull 1
+vfast fast 0 pwl(0 0 {fast_start} 0 {fast_edge} {vdd})
+efastb fastb 0 vdd fast 1
+bjoinb joinb 0 v = (v(fast) > {half} || v(pull) > {half}) ? 0 : v(vdd)
+
+* track windows of the two banks, clocks 3 to 14 and 19 to 30 of a 200 us period, 5 ns edges
+vtrka trka 0 pulse(0 {vdd} 18.75u 5n 5n 74.995u 200u)
+vtrkb trkb 0 pulse(0 {vdd} 118.75u 5n 5n 74.995u 200u)
+etrkab trkab 0 vdd trka 1
+etrkbb trkbb 0 vdd trkb 1
+xservo outp outn vsp vsn joinb fastb pull pullb trka trkab trkb trkbb vcm vbn ibias vdd 0 servo
+
+* C_s from each output to a summing node, which the OTA holds at AC ground
+xcsp 0 vsp 0 mim30
+xcsn 0 vsn 0 mim30
+
+.save v(vsp) v(vsn)
+
+.control
+set num_threads=1
+tran 1u {stop} uic
+write model_fast.raw v(vsp) v(vsn)
+.endc
+.end
+"""
+
+CLAMP_DECK = """Escalo model parameters: OTA output clamp
+.include {header}
+.include {netlist}
+
+vdd vdd 0 {vdd}
+ibias ibias 0 100n
+
+* differential input about the OTA's own vcm, common-mode loop closed on its outputs
+vdiff diff 0 dc 0
+einp snp vcm diff 0 0.5
+einn snn vcm diff 0 -0.5
+xota snp snn onp onn onp onn vcm vbn ibias vdd 0 ota
+
+.control
+set num_threads=1
+foreach input {inputs}
+  alter vdiff dc = $input
+  op
+  let vo = v(onp) - v(onn)
+  echo "clamp $input $&vo"
+end
 .endc
 .end
 """
@@ -439,6 +585,8 @@ def blocks(folder, env, buffer_level):
     values["c_in"] = high["cin_admittance"][0].imag / omega
     values["c_fb_hi"] = high["fbh_admittance"][0].imag / omega
     values["c_fb_lo"] = high["fbl_admittance"][0].imag / omega
+    values["c_s"] = high["cs_admittance"][0].imag / omega
+    values["c_int"] = high["cint_admittance"][0].imag / omega
 
     # pseudo-resistor, the conductance from output to summing node at the sweep's lowest point
     conductance = sweep["fbh_admittance"][0].real
@@ -492,6 +640,137 @@ def offset(folder, env):
     return float(values[0])
 
 
+def printed_lines(log, tag, fields):
+    """Values of the lines that begin with tag, each with fields numbers after it."""
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if words and words[0] == tag:
+            if len(words) != fields + 1:
+                fail(f"unparsed line from ngspice: {line.strip()}")
+            try:
+                rows.append([float(word) for word in words[1:]])
+            except ValueError:
+                fail(f"unparsed line from ngspice: {line.strip()}")
+    return rows
+
+
+def saturation_current(current, voltage, resistance):
+    """I_sat of I_sat tanh(v / (R I_sat)) through (voltage, current), by bisection on a log scale."""
+    linear = voltage / resistance
+    if not 0 < current < linear:
+        fail(f"the chain carries {current:g} A at {voltage:g} V, which no tanh with {resistance:g} Ohm "
+             f"at 0 V reaches (at most {linear:g} A)")
+    low, high = np.log(current), np.log(current) + np.log(1e6)
+    if tanh_current(np.exp(high), voltage, resistance) < current:
+        fail(f"the chain's {current:g} A at {voltage:g} V is too near its linear {linear:g} A to give I_sat")
+    for _ in range(200):
+        middle = (low + high) / 2
+        if tanh_current(np.exp(middle), voltage, resistance) < current:
+            low = middle
+        else:
+            high = middle
+    return float(np.exp((low + high) / 2))
+
+
+def tanh_current(saturation, voltage, resistance):
+    """The model's pseudo-resistor current."""
+    return saturation * np.tanh(voltage / (resistance * saturation))
+
+
+def chain(folder, env):
+    """R_in and I_sat of one side's pseudo-resistor chain, each drive held until it settles."""
+    halves = [sign * half for half in CHAIN_SLOPE_HALVES + (CHAIN_LARGE / 2,) for sign in (1, -1)]
+    chains, reads = [], []
+    for number, half in enumerate(halves):
+        chains += [f"va{number} a{number} 0 pwl(0 0 1m {half:g})", f"vb{number} b{number} 0 pwl(0 0 1m {-half:g})",
+                   f"vm{number} m{number} 0 0",
+                   f"x{number}_1 a{number} m{number} 0 servo_pr", f"x{number}_2 m{number} b{number} 0 servo_pr"]
+        reads += [f"let into{number} = -i(va{number})",
+                  f"let out{number} = i(vb{number})",
+                  f"meas tran early{number} find into{number} at={CHAIN_READS[0]:g}",
+                  f"meas tran late{number} find into{number} at={CHAIN_READS[1]:g}",
+                  f"meas tran second{number} find out{number} at={CHAIN_READS[1]:g}",
+                  f'echo "chain {half:g} $&early{number} $&late{number} $&second{number}"']
+    log = simulate(folder, "model_chain", CHAIN_DECK.format(
+        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], chains="\n".join(chains),
+        reads="".join(line + "\n" for line in reads), stop=f"{CHAIN_STOP:g}"), "the servo's pseudo-resistor chain")
+    rows = printed_lines(log, "chain", 4)
+    if len(rows) != len(halves) or any(abs(row[0] - half) > 1e-12 for row, half in zip(rows, halves)):
+        fail(f"the chain deck printed {len(rows)} of {len(halves)} drives")
+
+    # Each drive must have settled, and its two elements and its mirror must carry one current.
+    points = {half: (first + second) / 2 for half, _, first, second in rows}
+    for half, early, first, second in rows:
+        current = points[half]
+        if not abs(first - early) < CHAIN_SETTLED * abs(first):
+            fail(f"the chain at {2 * half:+g} V carries {early:g} A at {CHAIN_READS[0]:g} s and {first:g} A at "
+                 f"{CHAIN_READS[1]:g} s, so it has not settled")
+        if not (abs(first - second) < CHAIN_SPREAD * abs(current)
+                and abs(current + points[-half]) < CHAIN_SPREAD * abs(current)):
+            fail(f"the chain at {2 * half:+g} V carries {first:g} and {second:g} A in its two elements and "
+                 f"{points[-half]:g} A mirrored")
+
+    # small-signal slope at 0 V, which two drives must agree on
+    slopes = [(points[half] - points[-half]) / (4 * half) for half in CHAIN_SLOPE_HALVES]
+    if abs(slopes[1] / slopes[0] - 1) > CHAIN_SETTLED:
+        fail(f"the chain's conductance is {slopes[0]:g} S at +-{4e3 * CHAIN_SLOPE_HALVES[0]:g} mV and "
+             f"{slopes[1]:g} S at +-{4e3 * CHAIN_SLOPE_HALVES[1]:g} mV, not linear about 0 V")
+    resistance = 1 / slopes[0]
+    large = (points[CHAIN_LARGE / 2] - points[-CHAIN_LARGE / 2]) / 2
+    print(f"model: pseudo-resistor chain {resistance:.4g} Ohm at 0 V, {large:.4g} A at {CHAIN_LARGE:g} V",
+          flush=True)
+    return resistance, saturation_current(large, CHAIN_LARGE, resistance)
+
+
+def fast_conductance(folder, env, c_int):
+    """G_f from the rate of vsp - vsn in FAST for each sign of a small output difference."""
+    vdd = float(env["SIGNOFF_VDD"])
+    level = servo_bench.OUTPUT_LEVEL
+    simulate(folder, "model_fast", FAST_DECK.format(
+        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd, half=vdd / 2,
+        high=level + FAST_INPUT / 2, low=level - FAST_INPUT / 2, reverse=FAST_REVERSE, reverse_edge=FAST_REVERSE + 1e-6,
+        clear_end=FAST_CLEAR_END, clear_edge=FAST_CLEAR_END + 5e-9, fast_start=FAST_START,
+        fast_edge=FAST_START + 5e-9, stop=FAST_STOP), "the servo in FAST")
+    plot = read_raw(folder, "model_fast.raw")
+    t = plot.scale
+    if t[-1] < FAST_STOP - 1e-6:
+        fail(f"the FAST run ends at {1e3 * t[-1]:.3f} ms")
+    output = plot["v(vsp)"] - plot["v(vsn)"]
+
+    # one read a chop period, where the staircase of transfers is flat
+    rates = []
+    for start, stop in FAST_READS:
+        reads = np.arange(start, stop + 1e-9, 1 / FCHOP)
+        rates.append(np.polyfit(reads, np.interp(reads, t, output), 1)[0])
+    conductance = -c_int * (rates[0] - rates[1]) / (2 * FAST_INPUT)
+    print(f"model: FAST moves vsp - vsn at {rates[0]:.4g} and {rates[1]:.4g} V/s for {1e3 * FAST_INPUT:+g} and "
+          f"{-1e3 * FAST_INPUT:+g} mV at the outputs", flush=True)
+    return conductance
+
+
+def clamp(folder, env):
+    """Largest differential output of the OTA, the mean of both signs of a large input."""
+    vdd = float(env["SIGNOFF_VDD"])
+    inputs = (CLAMP_INPUT, -CLAMP_INPUT, CLAMP_CHECK, -CLAMP_CHECK)
+    log = simulate(folder, "model_clamp", CLAMP_DECK.format(
+        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], vdd=vdd,
+        inputs=" ".join(f"{value:g}" for value in inputs)), "the OTA's output clamp")
+    rows = printed_lines(log, "clamp", 2)
+    if len(rows) != len(inputs) or any(abs(row[0] - value) > 1e-12 for row, value in zip(rows, inputs)):
+        fail(f"the clamp deck printed {len(rows)} of {len(inputs)} operating points")
+    outputs = {row[0]: row[1] for row in rows}
+    large = outputs[CLAMP_INPUT], -outputs[-CLAMP_INPUT]
+    if min(large) <= 0 or abs(large[0] / large[1] - 1) > 0.05:
+        fail(f"the OTA's clamp is {large[0]:g} and {-large[1]:g} V, not one level of both signs")
+    for value in (CLAMP_CHECK, -CLAMP_CHECK):
+        if abs(outputs[value] / outputs[np.sign(value) * CLAMP_INPUT] - 1) > 0.1:
+            fail(f"the OTA's output moves by over 10% from {value:g} to {np.sign(value) * CLAMP_INPUT:g} V of "
+                 "input, so it is not clamped")
+    print(f"model: OTA clamp {large[0]:.4f} and {-large[1]:.4f} V at {CLAMP_INPUT:g} V of input", flush=True)
+    return float(np.mean(large))
+
+
 def noise_densities(folder, env):
     """Input-referred noise estimate of both ranges, from the noise bench's own decks."""
     temp_c = float(env["SIGNOFF_TEMP"])
@@ -516,23 +795,26 @@ class Model:
         if result.returncode != 0 or not os.path.exists(self.binary):
             fail(f"iverilog failed on the model: {(result.stdout + result.stderr).strip()[:500]}")
 
-    def run(self, name, frequency, range_hi, amplitude, settle, window, points_per_hold, noise, seed=NOISE_SEED):
-        """Log one window after settle (s); returns time, input and output."""
+    def run(self, name, frequency, range_hi, amplitude, settle, window, points_per_hold, noise, seed=NOISE_SEED,
+            fast=0, offset=0.0, offset_time=0.0):
+        """Log one window after settle (s); returns time, input, output and v_s."""
         step = 1 / (2 * FCHOP * points_per_hold)
         points = int(np.ceil(window / step - 1e-9)) + 1
         out = os.path.join(self.folder, f"{name}.txt")
         command = ["vvp", "-n", self.binary, f"+params={self.parameters}", f"+seed={seed}", f"+noise={noise}",
                    f"+amplitude={amplitude:.12g}", f"+frequency={frequency:.12g}", f"+range_hi={range_hi}",
+                   f"+fast={fast}", f"+offset={offset:.12g}", f"+offset_time={offset_time:.12g}",
                    f"+settle={settle:.12g}", f"+step={step:.12g}", f"+points={points}", f"+out={out}"]
         result = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
         with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
             handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
         if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
             fail(f"the model failed on {name}: {(result.stdout + result.stderr).strip()[-500:]}")
+        self.servo_gain = servo_gains(result.stdout)
         data = np.loadtxt(out, ndmin=2)
-        if data.shape != (points, 3) or not np.all(np.isfinite(data)):
+        if data.shape != (points, 4) or not np.all(np.isfinite(data)):
             fail(f"the model wrote {data.shape[0]} of {points} rows to {out}")
-        return data[:, 0], data[:, 1], data[:, 2]
+        return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
 
     def gain(self, frequency, range_hi):
         """Gain (dB) and phase (degrees) of one tone over its last whole period, and the record.
@@ -541,10 +823,10 @@ class Model:
         so the magnitude comes from the two fits; sine.gain_db checks the sign where it is judged.
         """
         period = 1 / frequency
-        settle = max(period, SETTLE)
+        settle = max(SETTLE_PERIODS * period, SETTLE)
         points_per_hold = int(np.clip(np.ceil(LEAST_POINTS * frequency / (2 * FCHOP)), 1, MOST_POINTS_PER_HOLD))
         name = f"model_{'hi' if range_hi else 'lo'}_{frequency:g}hz"
-        t, vin, vout = self.run(name, frequency, range_hi, AMPLITUDE, settle, period, points_per_hold, 0)
+        t, vin, vout, _ = self.run(name, frequency, range_hi, AMPLITUDE, settle, period, points_per_hold, 0)
         fit_in = sine.fit(t, vin, frequency, t[0], 1)
         fit_out = sine.fit(t, vout, frequency, t[0], 1)
         if not fit_in.amplitude > 0:
@@ -555,7 +837,7 @@ class Model:
     def noise_density(self, gain_db):
         """Input-referred density (V/rtHz) of the high range's output with zero input."""
         points_per_hold = 1
-        t, _, vout = self.run("model_noise", GAIN_TONE, 1, 0.0, SETTLE, NOISE_RECORD, points_per_hold, 1)
+        t, _, vout, _ = self.run("model_noise", GAIN_TONE, 1, 0.0, SETTLE, NOISE_RECORD, points_per_hold, 1)
         rate = 1 / (t[1] - t[0])
         length = int(round(NOISE_SEGMENT * rate))
         window = np.hanning(length)
@@ -566,6 +848,53 @@ class Model:
         freq = np.fft.rfftfreq(length, 1 / rate)
         band = (freq >= NOISE_BAND[0]) & (freq <= NOISE_BAND[1])
         return np.sqrt(psd[band].mean()) / 10 ** (gain_db / 20)
+
+
+    def recovery(self, name, fast, length, points_per_hold):
+        """Record of the high range's output and v_s after a DC step at the input, v_s from zero."""
+        return self.run(name, GAIN_TONE, 1, 0.0, 0.0, RECOVERY_STEP_TIME + length, points_per_hold, 0, fast=fast,
+                        offset=RECOVERY_STEP, offset_time=RECOVERY_STEP_TIME)
+
+
+def servo_gains(log):
+    """The model's K = d(output)/d(v_s) of each range, from the line that it prints at its start."""
+    lines = [line.split() for line in log.splitlines() if line.startswith("escalo_model: servo gain")]
+    if len(lines) != 1 or len(lines[0]) != 9:
+        fail("the model did not print its servo gain once")
+    try:
+        return {1: float(lines[0][3]), 0: float(lines[0][6])}
+    except ValueError:
+        fail(f"unparsed servo gain from the model: {' '.join(lines[0])}")
+
+
+def fast_loop(servo_gain, conductance, c_int, f_chop, t_read, f_lp):
+    """Crossover (Hz) and phase margin (degrees) of the FAST loop, K G_f / (j 2 pi f C_int).
+
+    The loop holds the held sample's zero-order hold (its sinc and half a sample of delay), the read's
+    delay t_read after each sample, and the follower's pole. It leaves out the sampling of G_f
+    itself. The model moves v_s at every held sample, while the circuit's switched capacitor samples
+    the output once a chop period on bank A's track window and delivers the charge on bank B's, about
+    0.13 ms more delay (15 degrees at 320 Hz).
+    """
+    sample = 0.5 / f_chop
+
+    def magnitude(freq):
+        return (servo_gain * conductance / (2 * np.pi * freq * c_int) * abs(np.sinc(freq * sample))
+                / np.hypot(1, freq / f_lp))
+
+    # The magnitude falls monotonically up to the hold's first null, past the Nyquist frequency.
+    low, high = 1e-6, f_chop
+    if not magnitude(low) > 1 > magnitude(high):
+        fail(f"the FAST loop does not cross unity between {low:g} and {high:g} Hz")
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        if magnitude(middle) > 1:
+            low = middle
+        else:
+            high = middle
+    crossover = np.sqrt(low * high)
+    phase = -90 - 360 * crossover * (sample / 2 + t_read) - np.degrees(np.arctan(crossover / f_lp))
+    return crossover, 180 + phase
 
 
 def transistor_gain(folder, env):
@@ -602,6 +931,9 @@ def main():
     values["k_rd"] = sharing
     values["v_os"] = offset(folder, env)
     values.update(noise_densities(folder, env))
+    values["r_in"], values["i_sat"] = chain(folder, env)
+    values["g_f"] = fast_conductance(folder, env, values["c_int"])
+    values["y_clip"] = boost * sharing * clamp(folder, env)
     for name, (low, high) in PLAUSIBLE.items():
         if name not in values:
             fail(f"{name} was not measured")
@@ -660,6 +992,42 @@ def main():
         fail(f"the model's noise reads {1e9 * density:.1f} nV/rtHz against its {1e9 * values['v_n_hi']:.1f}")
     print(f"model: input-referred noise of the model {1e9 * density:.1f} nV/rtHz "
           f"from {1e9 * values['v_n_hi']:.1f} given", flush=True)
+
+    # servo corners from the model's own K
+    corners = {range_hi: model.servo_gain[range_hi] / (2 * np.pi * values["r_in"] * values["c_int"])
+               for range_hi in (1, 0)}
+    first_order = 20 * np.log10(FLAT_TONE / np.hypot(FLAT_TONE, corners[1]))
+    print(f"model: servo K {model.servo_gain[1]:.4g} (high range) and {model.servo_gain[0]:.4g} (low range); "
+          f"a first-order high-pass at {corners[1]:.4g} Hz gives {first_order:.3f} dB at {FLAT_TONE:g} Hz", flush=True)
+
+    # FAST loop of the high range, where K is largest
+    crossover, margin = fast_loop(model.servo_gain[1], values["g_f"], values["c_int"], FCHOP, timing["t_read"],
+                                  values["f_lp"])
+
+    # recovery in FAST, over three times the clamped output's slew
+    target = -values["c_in"] / values["c_s"] * RECOVERY_STEP
+    slew = values["c_int"] * abs(target) / (values["g_f"] * values["g_follower"] * values["y_clip"])
+    t, _, vout, v_s = model.recovery("model_recovery_fast", 1, 3 * slew + 20e-3, 4)
+    try:
+        recovery_fast = settle.recovery_time(t, vout, RECOVERY_STEP_TIME, RECOVERY_BAND, 1 / FCHOP, final=0.0)
+    except settle.UnsettledError as error:
+        fail(f"the FAST recovery record is too short: {error}")
+    print(f"model: FAST takes v_s to {v_s[-1]:.4f} V of {target:.4f} V; the clamped output slews it in "
+          f"{1e3 * slew:.2f} ms", flush=True)
+
+    # recovery in normal mode, extrapolated where the record ends first
+    t, _, vout, v_s = model.recovery("model_recovery_normal", 0, NORMAL_RECORD, 1)
+    try:
+        recovery_normal = settle.recovery_time(t, vout, RECOVERY_STEP_TIME, RECOVERY_BAND, 1 / FCHOP, final=0.0)
+    except settle.UnsettledError:
+        last = t >= t[-1] - 0.1 * NORMAL_RECORD
+        rate = np.polyfit(t[last], v_s[last], 1)[0]
+        if not rate * (target - v_s[-1]) > 0:
+            fail(f"v_s moves at {rate:g} V/s in normal mode, away from {target:.4f} V")
+        recovery_normal = t[-1] - RECOVERY_STEP_TIME + (target - v_s[-1]) / rate
+        print(f"model: recovery_normal_s is extrapolated: after {NORMAL_RECORD:g} s v_s is at {v_s[-1]:.4f} V of "
+              f"{target:.4f} V and moves at {rate:.4g} V/s. The slower tail after the output leaves its clamp "
+              "is left out, so the figure is a lower bound.", flush=True)
     model_cpu = cpu_seconds() - start
     print(f"model: model runs took {model_cpu:.1f} CPU-s", flush=True)
 
@@ -672,6 +1040,12 @@ def main():
     print("model: figures from the real-number model, except the transistor gain")
     figures = {
         "flat_db": gains[1, FLAT_TONE] - gains[1, GAIN_TONE],
+        "corner_hz": corners[1],
+        "corner_lo_hz": corners[0],
+        "fast_crossover_hz": crossover,
+        "fast_margin_deg": margin,
+        "recovery_fast_ms": 1e3 * recovery_fast,
+        "recovery_normal_s": recovery_normal,
         "gain_hi_db": gains[1, GAIN_TONE],
         "gain_lo_db": gains[0, GAIN_TONE],
         "ripple_mv": 1e3 * ripple,

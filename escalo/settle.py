@@ -23,6 +23,41 @@ def moving_mean(t, y, t0, t1, window, points_per_window=50):
     return ends, means
 
 
+class UnsettledError(ValueError):
+    """The record ends before its output holds still."""
+
+
+def recovery_time(t, y, t_step, band, window, final=None):
+    """Time (s) from t_step until the mean of y over each window stays within band of its final value.
+
+    band is absolute, in the unit of y. The means run over one window on a grid of window / 50, so a
+    ripple with the window's period cancels, and each mean is dated at its window's end. The final
+    value is the last mean unless it is given, and the last fifth of the record must hold within a
+    quarter of the band of it, or UnsettledError is raised. Give the final value where a record can
+    end held still short of it, as a clamped output does.
+    """
+    t, y = record(t, y)
+    if not np.all(np.isfinite(y)):
+        raise ValueError("the record holds a value that is not finite")
+    if not band > 0:
+        raise ValueError(f"band must be positive, not {band}")
+    ends, means = moving_mean(t, y, t_step, t[-1], window)
+    if final is None:
+        final = means[-1]
+
+    # the record must end settled
+    tail = ends >= ends[-1] - 0.2 * (ends[-1] - t_step)
+    drift = np.max(np.abs(means[tail] - final))
+    if drift > band / 4:
+        raise UnsettledError(f"the last fifth of the record lies up to {drift:g} from its final value {final:g}, "
+                             f"more than a quarter of the band {band:g}")
+
+    outside = np.abs(means - final) > band
+    if not outside.any():
+        raise ValueError("the record never left the band, so it shows no recovery")
+    return ends[np.nonzero(outside)[0][-1] + 1] - t_step
+
+
 def settle_time(t, y, t_start, band=0.02, final_window=None):
     """Time (s) after t_start from which y stays within band of its final value.
 

@@ -6,8 +6,10 @@ module escalo_model (
   input  real  vin,
   input  logic range_hi,
   input  logic observe,
+  input  logic fast,
   output logic sample = 1'b0,
-  output real  vout = 0.0
+  output real  vout = 0.0,
+  output real  v_s = 0.0
 );
 
   // parameters of the block simulations
@@ -15,6 +17,7 @@ module escalo_model (
   real a_0, c_in, c_fb_hi, c_fb_lo, c_p_hi, c_p_lo, r_ps;
   real g_b, k_rd, g_follower, f_lp;
   real v_n_hi, v_n_lo, v_os;
+  real c_s, c_int, r_in, i_sat, g_f, y_clip;
 
   // run options
   integer seed;
@@ -119,6 +122,14 @@ module escalo_model (
     v_n_lo = positive("v_n_lo");
     v_os   = given("v_os");
 
+    // servo integrator and the OTA's clamp
+    c_s    = positive("c_s");
+    c_int  = positive("c_int");
+    r_in   = positive("r_in");
+    i_sat  = positive("i_sat");
+    g_f    = positive("g_f");
+    y_clip = positive("y_clip");
+
     for (line = 0; line < file_lines; line = line + 1)
       if (!file_used[line])
         $fatal(1, "escalo_model: unknown parameter %0s in %0s", file_names[line], parameter_path);
@@ -135,14 +146,29 @@ module escalo_model (
     return (c_in / c_fb) / (1.0 + 1.0 / (a_0 * beta));
   endfunction
 
-  // loss of the held charge through the pseudo-resistor over one half period
+  // held fraction of the settled level, with the pseudo-resistor across C_fb
+  // In the periodic steady state each chopper edge steps the output by twice the level, which then
+  // decays with tau = R_ps C_fb. A half period starts at 2 / (1 + exp(-T / 2 tau)) of the level and
+  // is sampled t_track_end later, so the loss is about T / (4 tau), not T / (2 tau).
   function automatic real droop(input logic high);
-    return $exp(-0.5 / f_chop / (r_ps * (high ? c_fb_hi : c_fb_lo)));
+    real tau;
+    tau = r_ps * (high ? c_fb_hi : c_fb_lo);
+    return 2.0 * $exp(-t_track_end / tau) / (1.0 + $exp(-0.5 / f_chop / tau));
   endfunction
 
   // gain from the input to the held differential level
   function automatic real hold_gain(input logic high);
     return g_b * k_rd * droop(high) * closed_loop_gain(high);
+  endfunction
+
+  // K, the output's change per volt of v_s, as C_s enters the summing node beside C_in
+  function automatic real servo_gain(input logic high);
+    return g_follower * hold_gain(high) * c_s / c_in;
+  endfunction
+
+  // current of one side's pseudo-resistor chain
+  function automatic real pseudo_resistor(input real v);
+    return i_sat * $tanh(v / (r_in * i_sat));
   endfunction
 
   // rms of n[k], white up to f_s / 2 with the density v_n times the gain
@@ -179,6 +205,8 @@ module escalo_model (
       $fatal(1, "escalo_model: +noise=0 or +noise=1 is needed");
     $display("escalo_model: %0s, high range %.4g, low range %.4g to the held level",
              parameter_path, hold_gain(1'b1), hold_gain(1'b0));
+    $display("escalo_model: servo gain %.6e high range, %.6e low range",
+             servo_gain(1'b1), servo_gain(1'b0));
 
     // bank A holds at the end of its track window in PH1, bank B half a period later
     #(t_track_end * 1s);
@@ -198,12 +226,23 @@ module escalo_model (
     end
   end
 
-  // y[k] = G_b k_rd (A_cl v(t_k) + (-1)^k v_os) + n[k], each half period drooped
   always @(take) begin
-    held_next = g_b * k_rd * (droop(range_hi) * closed_loop_gain(range_hi) * vin
+    real y_f, current;
+
+    // servo: dv_s = -dt (2 i_pr(y_f / 2) + [FAST] G_f y_f) / C_int from the follower's output now
+    y_f = g_follower * follower_filter($realtime / 1s);
+    current = 2.0 * pseudo_resistor(y_f / 2.0) + (fast ? g_f * y_f : 0.0);
+    v_s = v_s - 0.5 / f_chop * current / c_int;
+
+    // y[k] = G_b k_rd (A_cl (v(t_k) + (C_s / C_in) v_s) + (-1)^k v_os) + n[k], drooped, then clamped
+    held_next = g_b * k_rd * (droop(range_hi) * closed_loop_gain(range_hi) * (vin + c_s / c_in * v_s)
                               + (k % 2 == 0 ? 1.0 : -1.0) * v_os);
     if (noise_on)
       held_next = held_next + noise_rms(range_hi) * gaussian();
+    if (held_next > y_clip)
+      held_next = y_clip;
+    else if (held_next < -y_clip)
+      held_next = -y_clip;
     k = k + 1;
   end
 

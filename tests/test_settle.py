@@ -149,3 +149,69 @@ def test_unsettled_end_and_bad_records_fail():
         settle.tone_settle_time(time[:20000], value[:20000], TONE, CHANGE, END)
     with pytest.raises(ValueError):
         settle.tone_settle_time(time, value[:-1], TONE, CHANGE, END)
+
+
+# recovery from a DC step: an exponential decay over a square ripple with the window's period
+RECOVERY_WINDOW = 200e-6
+RECOVERY_STEP = 10e-3
+
+
+def recovery_record(tau, sign=1, final=0.0, ripple=1e-3, amplitude=0.3):
+    time = np.linspace(0, 0.2, 800001)
+    value = np.where(time >= RECOVERY_STEP, sign * amplitude * np.exp(-(time - RECOVERY_STEP) / tau), 0.0)
+    value += final + ripple * np.sign(np.sin(2 * np.pi * time / RECOVERY_WINDOW))
+    return time, value
+
+
+def expected_recovery(tau, band, amplitude=0.3):
+    # the mean over (e - w, e) of A exp(-(t - s) / tau) is A tau (exp(w / tau) - 1) / w exp(-(e - s) / tau)
+    scale = amplitude * tau * np.expm1(RECOVERY_WINDOW / tau) / RECOVERY_WINDOW
+    return tau * np.log(scale / band)
+
+
+@pytest.mark.parametrize("tau, sign", [(5e-3, 1), (5e-3, -1), (10e-3, 1)])
+def test_recovery_reads_the_time_into_the_band(tau, sign):
+    time, value = recovery_record(tau, sign)
+    recovery = settle.recovery_time(time, value, RECOVERY_STEP, 2.5e-3, RECOVERY_WINDOW)
+    assert recovery == pytest.approx(expected_recovery(tau, 2.5e-3), abs=RECOVERY_WINDOW / 50 + 1e-6)
+
+
+def test_recovery_is_taken_about_the_final_value():
+    time, value = recovery_record(5e-3, final=4e-3)
+    recovery = settle.recovery_time(time, value, RECOVERY_STEP, 2.5e-3, RECOVERY_WINDOW)
+    assert recovery == pytest.approx(expected_recovery(5e-3, 2.5e-3), abs=RECOVERY_WINDOW / 50 + 1e-6)
+
+
+def test_recovery_refuses_a_record_that_ends_moving():
+    time, value = recovery_record(50e-3)
+    with pytest.raises(settle.UnsettledError, match="last fifth"):
+        settle.recovery_time(time, value, RECOVERY_STEP, 2.5e-3, RECOVERY_WINDOW)
+
+
+def test_recovery_with_a_given_final_value():
+    # a record that ends settled on its given final value reads as before, one held away from it is refused
+    time, value = recovery_record(5e-3, final=4e-3)
+    recovery = settle.recovery_time(time, value, RECOVERY_STEP, 2.5e-3, RECOVERY_WINDOW, final=4e-3)
+    assert recovery == pytest.approx(expected_recovery(5e-3, 2.5e-3), abs=RECOVERY_WINDOW / 50 + 1e-6)
+    clamped = np.where(time >= RECOVERY_STEP, 0.6, 0.0)
+    with pytest.raises(settle.UnsettledError, match="final value 0"):
+        settle.recovery_time(time, clamped, RECOVERY_STEP, 2.5e-3, RECOVERY_WINDOW, final=0.0)
+
+
+def test_recovery_refuses_a_record_that_never_left_the_band():
+    time, value = recovery_record(5e-3, amplitude=1e-3)
+    with pytest.raises(ValueError, match="never left"):
+        settle.recovery_time(time, value, RECOVERY_STEP, 2.5e-3, RECOVERY_WINDOW)
+
+
+@pytest.mark.parametrize("damage", ["nan", "reversed", "empty"])
+def test_recovery_refuses_a_damaged_record(damage):
+    time, value = recovery_record(5e-3)
+    if damage == "nan":
+        value[1000] = np.nan
+    elif damage == "reversed":
+        time = time[::-1]
+    else:
+        time, value = time[:0], value[:0]
+    with pytest.raises(ValueError):
+        settle.recovery_time(time, value, RECOVERY_STEP, 2.5e-3, RECOVERY_WINDOW)
