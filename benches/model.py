@@ -678,8 +678,30 @@ def tanh_current(saturation, voltage, resistance):
     return saturation * np.tanh(voltage / (resistance * saturation))
 
 
+def chain_elements(netlist):
+    """Pseudo-resistor elements on one side of the servo's input, counted in its netlist."""
+    with open(netlist) as handle:
+        lines = handle.read().lower().splitlines()
+    inside, count = False, 0
+    for line in lines:
+        fields = line.split()
+        if fields[:2] == [".subckt", "servo"]:
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            break
+        elif inside and fields and fields[0].startswith("x") and fields[-1] == "servo_pr":
+            count += 1
+    if count == 0 or count % 2:
+        fail(f"the servo in {netlist} has {count} pseudo-resistor elements, not a whole number a side")
+    return count // 2
+
+
 def chain(folder, env):
-    """R_in and I_sat of one side's pseudo-resistor chain, each drive held until it settles."""
+    """R_in and I_sat of one side's pseudo-resistor chain, each drive held until it settles.
+
+    Two elements are simulated, their middle held at ground; the servo's chain of n identical
+    elements in series has n / 2 times their resistance and the same saturation current.
+    """
     halves = [sign * half for half in CHAIN_SLOPE_HALVES + (CHAIN_LARGE / 2,) for sign in (1, -1)]
     chains, reads = [], []
     for number, half in enumerate(halves):
@@ -718,9 +740,12 @@ def chain(folder, env):
              f"{slopes[1]:g} S at +-{4e3 * CHAIN_SLOPE_HALVES[1]:g} mV, not linear about 0 V")
     resistance = 1 / slopes[0]
     large = (points[CHAIN_LARGE / 2] - points[-CHAIN_LARGE / 2]) / 2
-    print(f"model: pseudo-resistor chain {resistance:.4g} Ohm at 0 V, {large:.4g} A at {CHAIN_LARGE:g} V",
+    print(f"model: two pseudo-resistor elements {resistance:.4g} Ohm at 0 V, {large:.4g} A at {CHAIN_LARGE:g} V",
           flush=True)
-    return resistance, saturation_current(large, CHAIN_LARGE, resistance)
+    saturation = saturation_current(large, CHAIN_LARGE, resistance)
+    elements = chain_elements(env["SIGNOFF_NETLIST"])
+    print(f"model: the servo's chain has {elements} elements a side", flush=True)
+    return resistance * elements / 2, saturation
 
 
 def fast_conductance(folder, env, c_int):

@@ -29,9 +29,11 @@ FAST_START = 500e-6
 DISTURBANCE = 0.2
 FAST_STOP = 3.5e-3
 
-# Node currents near 1e-18 A set the held offset, so the operating point lowers gmin to 1e-15 S,
-# under the pseudo-resistors' conductance at every corner; ngspice's default 1e-12 S would stand a
-# 1 TOhm path beside each of them.
+# Node currents near 1e-18 A set the held offset, so the operating point lowers gmin from ngspice's
+# default 1e-12 S, which would stand a 1 TOhm path beside each pseudo-resistor, to 1e-15 S. Lower
+# values found no operating point at slow_cold. At slow_cold 1e-15 S still carries about two thirds
+# of the pseudo-resistors' small-signal current, so the leakage term read there is low by up to about
+# three times; at tt and fast_hot gmin carries under a fifth.
 # the servo in normal mode with bank A tracking, shared with the noise bench
 # The switched-capacitor common-mode loop's capacitors hold no DC, so a noiseless DC stand-in of that
 # loop gives the operating point; its noise would be common mode alone.

@@ -22,13 +22,15 @@ cbp bot vss 400f
 
 .subckt servo outp outn vsp vsn joinb fastb pull pullb trka trkab trkb trkbb vcm vbn ibias vdd vss
 
-* input pseudo-resistors, two elements a side
-* 2.4 TOhm at fast_hot with 10 pF sets tau at 24 s or more, so the high range's corner stays
-* under 0.5 Hz where the pseudo-resistor is lowest
-xrp1 outp rp vss servo_pr
-xrp2 rp xp vss servo_pr
-xrn1 outn rn vss servo_pr
-xrn2 rn xn vss servo_pr
+* input pseudo-resistors, three elements a side
+* 3.5 TOhm at fast_hot with the 8.8 pF that low MIM leaves sets tau near 31 s, so the high range's
+* corner stays near 0.33 Hz where the pseudo-resistor is lowest; elsewhere it is far lower
+xrp1 outp rp1 vss servo_pr
+xrp2 rp1 rp2 vss servo_pr
+xrp3 rp2 xp vss servo_pr
+xrn1 outn rn1 vss servo_pr
+xrn2 rn1 rn2 vss servo_pr
+xrn3 rn2 xn vss servo_pr
 
 * integrating capacitors, 10 pF from each inverting output to its input
 xcintp xp vsp vss servo_mim
