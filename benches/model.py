@@ -797,13 +797,14 @@ def clamp(folder, env):
 
 
 def noise_densities(folder, env):
-    """Input-referred noise estimate of both ranges, from the noise bench's own decks."""
+    """Input-referred noise estimate of both ranges, the servo's included, from the noise bench's decks."""
     temp_c = float(env["SIGNOFF_TEMP"])
     cap = noise_bench.track_cap(folder, env)
+    servo = noise_bench.servo_psd(folder, env)
     densities = {}
     for name, rng in (("hi", 1), ("lo", 0)):
         plot = noise_bench.run_range({"hi": "high", "lo": "low"}[name], rng, folder, env)
-        densities[f"v_n_{name}"] = noise_bench.estimate(plot, temp_c, cap)[0]
+        densities[f"v_n_{name}"] = np.sqrt(noise_bench.estimate(plot, temp_c, cap)[0] ** 2 + servo)
     return densities
 
 

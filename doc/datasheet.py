@@ -20,6 +20,7 @@ SOURCES = {
     "stab": "transistors",
     "dtpa": "transistors",
     "noise": "estimate (.noise, folded)",
+    "servo": "transistors, servo alone with the channel's DC gain",
     "model": "model",
     "model_gain": "model",
     "flow": "flow (routed, OpenSTA)",
