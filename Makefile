@@ -44,12 +44,15 @@ views: layout
 	$(KLAYOUT_PYTHON) doc/plot_layout.py $(BUILD)/gds doc
 
 # measurement tests, then every configuration through signoff
+# At most four simulations run at once: with eight on this machine's eight cores every run's CPU
+# time read about 1.5 times its time alone.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

@@ -6,16 +6,20 @@ telescopic OTA with capacitive feedback inside the chopped domain, and brought b
 discrete-time parametric amplifier (DTPA). The DTPA's nfet_01v8 varactors track the OTA output,
 hold it and boost it as their channel empties, so the demodulator adds about 6 dB of gain and
 cancels the OTA's correlated low-frequency noise. A source follower with a first-order low-pass
-drives the 10 pF load. A SystemVerilog sequencer makes every phase from a 160 kHz clock. The
-channel runs from 1.62 to 1.98 V at 0 to 70 C and has two pin-selected gain ranges (40 dB and 28 dB
-of capacitive gain).
+drives the 10 pF load. A DC servo integrates the output and feeds it back through 3 pF capacitors
+and a chopper of its own into the summing nodes, so an electrode offset is taken out ahead of the
+OTA. A SETTLE pin selects its fast-settle mode. A SystemVerilog sequencer makes every phase from a
+160 kHz clock. The channel runs from 1.62 to 1.98 V at 0 to 70 C and has two pin-selected gain
+ranges (40 dB and 28 dB of capacitive gain).
 
 ```
  INP -[chopper]-+- Cin 10p -+- snp -[OTA]- onp -+- DTPA A+ (tracks onp in PH1) -+
  INN -[ PH1/2 ]-+- Cin 10p -+- snn -[   ]- onn -+- DTPA B+ (tracks onn in PH2) -+-[follower]- OUTP
                  Cfb 100f or 400f (RANGE)       +- DTPA A- (tracks onn in PH1) -+
                  pseudo-resistor, reset switch  +- DTPA B- (tracks onp in PH2) -+-[follower]- OUTN
- CLK 160k -[seq.sv in d_cosim]-[sky130_fd_sc_hd drivers]- PH1 PH2 TRK BST RD RST RNG
+ snp, snn -+- C_s 3p -[servo chopper SPH1/2]- vsp, vsn -[servo integrator]- OUTP - OUTN
+ CLK 160k -[seq.sv in d_cosim]-[sky130_fd_sc_hd drivers]- PH1 PH2 TRK BST RD RST RNG FAST
+ SETTLE -'
 ```
 
 ## Results
@@ -73,7 +77,7 @@ and OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, and the sign
 `signoff`, which judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in
 `signoff/pending` the verdict is SIGNOFF OPEN.
 
-Set up a fresh machine (Python packages, then the sequencer build):
+Set up a fresh machine (Python packages, the sequencer build and the drawn core):
 
     make setup
 
@@ -105,6 +109,11 @@ Run each block's shortest bench at the corner crossings outside CI, which rewrit
     make crossings
     make dcrange
 
+Run the servo's acquisition of a 300 mV electrode offset in FAST on transistors at tt (about an hour
+of CPU), outside CI:
+
+    make acquire
+
 After `make test`, write the datasheet's performance table, its plots and `doc/runtime.md` from
 that run, naming it:
 
@@ -116,7 +125,7 @@ scipy, named for the measurements, is not used, because numpy's least squares se
 
 | path | content |
 |---|---|
-| `ip/` | one SPICE subcircuit a block: `front`, `ota`, `demod`, `buffer`, `drivers`, and the top level `escalo` |
+| `ip/` | one SPICE subcircuit a block: `front`, `ota`, `demod`, `buffer`, `drivers`, `servo`, and the top level `escalo` |
 | `layout/` | `core.py`, the klayout.db script that draws the OTA and the demodulator |
 | `rtl/` | the sequencer (`seq.sv`), its d_cosim wrapper and its testbench |
 | `model/` | the real-number model of the channel (`escalo.sv`) and its testbench |
@@ -126,5 +135,5 @@ scipy, named for the measurements, is not used, because numpy's least squares se
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds the decks they run, `tests/faults/` the planted faults |
 | `signoff/` | the channel's configuration with the specification's limits, the drawn blocks' own configurations (`ota`, `demod`) and the pending list |
 | `crossings/` | the configuration of the corner crossings, run outside CI |
-| `datasheet/` | the configuration of the datasheet's linear-range run, outside CI |
+| `datasheet/` | the configurations of the datasheet's linear-range and servo-acquisition runs, outside CI |
 | `doc/` | datasheet, design review, failure notes, run times, and the scripts of their tables and plots |

@@ -6,8 +6,9 @@ capacitors. A current-reuse telescopic OTA with capacitive feedback amplifies th
 and a discrete-time parametric amplifier (DTPA) demodulates it: nfet_01v8 varactors track the OTA
 output, hold it and boost it, which adds about 6 dB of gain while the OTA's offset and flicker
 noise are moved to 5 kHz. A source follower on each side drives the output load through its own
-first-order low-pass. A sequencer makes every phase from a 160 kHz clock. Two gain ranges are
-selected by a pin.
+first-order low-pass. A DC servo integrates the output and feeds it back through its own chopped
+capacitors, so an electrode offset is taken out ahead of the OTA, and a pin selects its fast-settle
+mode. A sequencer makes every phase from a 160 kHz clock. Two gain ranges are selected by a pin.
 
 The figures on this page come from three kinds of run, and each table says which:
 
@@ -28,6 +29,7 @@ The figures on this page come from three kinds of run, and each table says which
 | CLK | input | 160 kHz clock, divided by 32 into the 5 kHz chopper |
 | RST_N | input | active-low reset, synchronised on chip |
 | RANGE | input | 1 selects the high range (100 fF feedback), 0 the low range (400 fF) |
+| SETTLE | input | 1 puts the DC servo in its fast-settle mode (FAST), synchronised on chip like RANGE |
 
 ## Operation
 
@@ -36,9 +38,19 @@ the channel in reset for two chop periods. During reset the feedback capacitors 
 four chopper switches are closed, so the input capacitors charge to the inputs' common mode and
 store no differential sample. In the first of the two periods a weak switch also pulls each summing
 node toward vcm (PULL), which brings the OTA out of the high common mode that the supply ramp can
-leave. The pull opens one period before the reset ends, so the OTA settles with its feedback
-capacitors shorted alone and no common-mode step is stored. The chopper reconnects one clock after
-reset ends. Bias, CMFB and input nodes settle within 366 us of the end of a 10 us supply ramp.
+leave, and the same phase clears the DC servo: its outputs go to vcm and its inputs to the channel
+outputs' mean. The pull opens one period before the reset ends, so the OTA settles with its
+feedback capacitors shorted alone and no common-mode step is stored. The chopper and the servo's
+own chopper reconnect one clock after reset ends. Bias, CMFB and input nodes settle within @@STARTUP@@ us
+of the end of a 10 us supply ramp.
+
+Then hold SETTLE high. When the clear ends, the servo's integrator passes its own input offset to
+its outputs, which reads at the input as 0.3 of that offset, up to 0.3 mV in a mismatch sample,
+and normal mode takes it up only over tens of seconds. With SETTLE held for 2 ms after the reset the
+offset is 0.6 to 2.4 uV in the mismatch samples that were run, and the offset and cmrr benches do
+the same. Where the electrodes carry an offset, hold SETTLE for the time that the DC servo section
+gives. Release SETTLE while the input is quiet: FAST takes up any signal below a few hundred Hz,
+and the signal's value at the release stays as an offset that normal mode removes slowly.
 
 | RANGE | feedback | gain at 100 Hz (transistors) | linear DC input (transistors, tt) |
 |---|---|---|---|
@@ -46,7 +58,9 @@ reset ends. Bias, CMFB and input nodes settle within 366 us of the end of a 10 u
 | 0 (low) | 400 fF | 33.38 to 33.89 dB | 5.47 mV |
 
 A change of RANGE is applied at the start of a chop period. It runs the reset for one chop period
-without the pull, and the output settles within 2 ms.
+without the pull, and the servo keeps its state through it, since the charge that cancels an
+electrode offset does not depend on the range. The output's 100 Hz tone is back within 2% of its
+settled amplitude and phase @@RANGESETTLE@@ after the change (range_settle_ms of the channel bench).
 
 ### Phases
 
@@ -59,6 +73,10 @@ is the same, shifted by 16 counts.
 | TRK_A | 3..14 | starts 18.75 us after the chopper edge |
 | BST_A | 16..31 | varactor source and drain to VDD |
 | RD_A | 17..30 | opens one clock before the boost falls |
+| SPH1 | 0..15 | the servo's chopper, as PH1 but open while the input chopper is shut; SPH2 is 16..31 |
+
+The servo's switched capacitors (its common-mode loop and its FAST conductance) run on TRK_A and
+TRK_B, which keep running through a reset and leave out the chopper edges.
 
 The reset signals are counted in clocks from the rise of RST_N, including its two-flop
 synchroniser.
@@ -66,17 +84,16 @@ synchroniser.
 | signal | high for | note |
 |---|---|---|
 | RST | 66 clocks | feedback capacitors shorted, chopper shut until one clock later |
-| PULL | 34 clocks | power-on reset only, not a range change |
+| PULL | 34 clocks | power-on reset only, not a range change; also clears the DC servo |
+| FAST | while SETTLE is high | follows SETTLE two clocks late; low while RST_N is low, and never set by a reset or a range change |
 
 ### Input range and electrode offset
 
 The chopper sits ahead of the input capacitors, so a differential DC input is amplified like the
-signal, and the channel has no DC servo. You must keep the electrode offset plus the signal's
-peak under the limits below, or the output leaves its linear range. The limit is the differential
-DC input at which the output's DC level departs by 1% from the straight line through its
-small-signal gain. Beyond it the output compresses quickly: at 3.5 mV in the high range it is 12%
-under the line. Where the electrodes can carry tens of millivolts of offset, couple them through a
-high-pass ahead of INP and INN.
+signal until the DC servo takes it out. Over milliseconds, before the servo has moved, the output
+stays within 1% of its straight line up to the DC inputs below, beyond which it compresses quickly
+(12% under the line at 3.5 mV in the high range). A slow electrode drift inside these limits is
+taken up by the servo in normal mode, and a step larger than them needs FAST.
 
 | range | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -84,9 +101,42 @@ high-pass ahead of INP and INN.
 | low | 5.47 mV | 5.58 mV | 5.25 mV |
 
 The limits come from `make dcrange` (benches/dc_range.sp at the three corners, outside CI), run on
-2026-12-23 with the deck and netlists of commit 72dc2b8. The deck steps the DC input every 1.2 ms
-and reads each output level over the last chop period of its step, where it moves by under
-0.27 mV.
+2026-12-23 with the deck and netlists of commit 72dc2b8, before the servo was added. The deck steps
+the DC input every 1.2 ms and reads each output level over the last chop period of its step, where
+it moves by under 0.27 mV.
+
+## DC servo
+
+A fully differential integrator senses OUTP - OUTN and drives two 3 pF servo capacitors into the
+summing nodes through a chopper of its own, so its output enters the chopped domain as an input
+would. An electrode offset V_eo is cancelled when the servo's differential output is
+-(C_in / C_s) V_eo, which is -1 V for 300 mV, and its outputs then sit 0.5 V either side of vcm.
+
+| mode | what sets the integrator's rate | crossover or corner, high range (model) |
+|---|---|---|
+| normal | three pseudo-resistor elements a side into 10 pF, a time constant of tens of seconds at fast_hot and far longer at the other corners | corner @@CORNER@@ |
+| FAST (SETTLE high) | a 66 fF switched capacitor a side, moved once a chop period, 0.33 nS | crossover @@CROSS@@, phase margin @@MARGIN@@ |
+
+The low range's corner is four times lower. The corner, FAST's crossover and margin and the
+recovery times come from the real-number model, whose servo parameters are measured at each corner
+by block simulations of the integrator. The FAST margin leaves out the switched capacitor's own
+sampling, about 15 degrees at 320 Hz.
+
+How long to hold SETTLE for a 300 mV step, from the servo at vcm: the model's output comes within 1%
+of its 250 mV linear range after @@RECOVERY@@. A transistor run at tt (`make acquire`,
+benches/acquire.sp, outside CI, run on 2026-12-24 with the netlists of commit d593537) took longer:
+the servo's output moved at about 25 V/s while the channel's output was clipped near 0.8 V, reached
+its final level after about 40 ms, and the output's mean was within 20 mV of zero after 55 ms and
+still 14 mV off at 80 ms. The model clips the output at the OTA's clamp, about 1.3 V, where the
+channel clips lower, so it is about two times optimistic. Hold SETTLE for at least 100 ms after a
+step of 300 mV. Without SETTLE the same step takes @@NORMAL@@ (the model, extrapolated from its rate
+at the end of a record of seconds), because each pseudo-resistor element saturates at a few fA.
+
+The servo does not yet hold 300 mV with the channel's gain and distortion intact. Each chopper edge
+takes about 3 pC from its outputs, which a servo quiet enough for the noise row gives back over
+tens of microseconds, and the OTA sits in its clamp meanwhile. With 300 mV held at tt the gain
+moves by @@SGAIN@@ and the SINAD is @@SSINAD@@ (the powerup bench's servo segment), and these rows
+stay open. Keep the electrode offset well under 300 mV where the gain matters.
 
 ## Performance
 
@@ -198,26 +248,21 @@ kicks.
 Icarus. For an input v(t) sampled at the end of each track window (f_s = 10 kHz), the held
 differential level is
 
-    y[k] = G_b * k_rd * (A_cl * d * v(t_k) + (-1)^k * v_os) + n[k]
+    y[k] = clip(G_b * k_rd * (A_cl * d * (v(t_k) + (C_s / C_in) * v_s[k]) + (-1)^k * v_os), y_clip) + n[k]
     A_cl = (C_in / C_fb) / (1 + 1 / (A_0 * beta)),   beta = C_fb / (C_in + C_fb + C_p)
-    d = exp(-T / 2 / (R_ps * C_fb))
+    v_s[k + 1] = v_s[k] - dt * (2 * i_pr(y_f / 2) + FAST * G_f * y_f) / C_int
+    i_pr(v) = I_sat * tanh(v / (R_in * I_sat))
 
-It is held for one sample, filtered by the follower's pole f_lp and scaled by the follower's gain.
-n[k] is a seeded Gaussian whose density, referred to the input, is the noise estimate. The model
-holds no figure of the circuit. The model bench measures each parameter at its corner and writes
-them to a file that the model reads when it starts:
+where v_s is the servo's differential output, y_f the follower's output at the sample and d the
+periodic droop of the feedback pseudo-resistor (about T / (4 R_ps C_fb) a half period). y is held
+for one sample, filtered by the follower's pole f_lp and scaled by the follower's gain. n[k] is a
+seeded Gaussian whose density, referred to the input, is the noise estimate with the servo's share.
+The model holds no figure of the circuit. The model bench measures each parameter at its corner and
+writes them to a file that the model reads when it starts:
 
 | parameter | meaning | measured by | tt |
 |---|---|---|---|
-| a_0 | OTA DC gain | .ac of the front end and OTA, chopper static, at 0.5 Hz | 19,180 (85.7 dB) |
-| c_in | input capacitor | admittance at 5 kHz | 9.997 pF |
-| c_fb_hi, c_fb_lo | feedback capacitor of each range | admittance at 5 kHz | 100.1 fF, 400.0 fF |
-| c_p_hi, c_p_lo | summing-node capacitance | charge balance at the summing node at 5 kHz | 1.94 pF, 1.63 pF |
-| r_ps | pseudo-resistor | feedback conductance at 0.5 Hz | 0.99 TOhm |
-| g_b, k_rd | boost and read sharing | two 600 us runs of the demodulator with its followers, at +-50 mV | 1.937, 0.9992 |
-| g_follower, f_lp | follower gain and pole into 10 pF | .ac of the follower at the read level | 0.9955, 1.297 kHz |
-| v_n_hi, v_n_lo | input noise density | the noise estimate | 89.0, 157.0 nV/rtHz |
-| v_os | OTA offset at its output | .op of one fixed-seed mismatch sample of the OTA | 0.385 mV |
+@@MODELPARAMS@@
 
 At a corner without mismatch the bench still takes v_os from one fixed-seed sample, so the model's
 5 kHz ripple (ripple_mv in the model bench) is that of one mismatched OTA. Run the model at one
