@@ -25,49 +25,62 @@ ranges (40 dB and 28 dB of capacitive gain).
 ## Results
 
 The OTA and the demodulator are drawn (`layout/core.py`) and every bench of the channel simulates
-their Magic extraction, capacitance only, with the front end, the followers and the drivers as
-schematics. The figures below come from the sign-off run of commit 72dc2b8 on a clean clone
-(2026-12-23) and are the worst over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C) and
-fast_hot (ff, 1.98 V, 70 C) unless a row says otherwise. All corners of every row are in
+their Magic extraction, capacitance only, with the front end, the followers, the DC servo and the
+drivers as schematics. The figures below come from the sign-off run of commit @@COMMIT@@ on a clean
+clone (2026-12-24) and are the worst over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
+0 C) and fast_hot (ff, 1.98 V, 70 C) unless a row says otherwise. All corners of every row are in
 `doc/performance.md`, and the datasheet is `doc/datasheet.md`.
 
 | figure | limit | result | where |
 |---|---|---|---|
-| high-range gain, 1 mV at 100 Hz | 43 to 49 dB | 45.31 to 45.72 dB | slow_cold, fast_hot |
-| range step | 11.3 to 12.7 dB | 11.83 to 11.93 dB | fast_hot, slow_cold |
-| gain at 150 Hz minus 100 Hz, both ranges | within 3 dB | -0.07 dB at most | fast_hot |
-| model, gain at 0.5 Hz minus 100 Hz, high range | within 3 dB | 0.033 dB at most | fast_hot |
-| model, high-range gain from the block simulations (project row) | 43 to 49 dB | 45.32 to 45.84 dB | slow_cold, fast_hot |
-| input-referred noise at 100 Hz (estimate from .noise with folding) | 200 nV/rtHz | 127.7 nV/rtHz | slow_cold |
-| offset, 10 mismatch samples | 100 uV | 12.4 uV | tt |
-| supply power, channel (transistors) | 7 uW | 4.27 uW | tt |
-| sequencer power at 160 kHz (flow's estimate, project row) | 2.7 uW | 0.23 uW | tt Liberty |
-| phase margin, differential loop, both ranges | 55 deg | 90.9 deg | tt |
-| phase margin, CMFB loop | 55 deg | 62.2 deg | fast_hot |
+| high-range gain, 1 mV at 100 Hz | 43 to 49 dB | 46.03 to 46.48 dB | slow_cold, fast_hot |
+| range step | 11.3 to 12.7 dB | 11.82 to 11.91 dB | fast_hot, slow_cold |
+| gain at 150 Hz minus 100 Hz, both ranges | within 3 dB | -0.09 dB at most | fast_hot |
+| model, gain at 0.5 Hz minus 100 Hz, high range (the servo's corner) | within 3 dB | -1.41 dB | fast_hot |
+| model, high-range gain from the block simulations (project row) | 43 to 49 dB | 46.03 to 46.56 dB | slow_cold, fast_hot |
+| input-referred noise at 100 Hz, the servo included (estimate from .noise with folding) | 200 nV/rtHz | 171.7 nV/rtHz | fast_hot |
+| offset, 10 mismatch samples, SETTLE held after power-up | 100 uV | 7.9 uV | tt |
+| supply power, channel with the servo (transistors) | 7 uW | 5.17 uW | tt |
+| sequencer power at 160 kHz (flow's estimate, project row) | 2.7 uW | 0.25 uW | tt Liberty |
+| phase margin, differential loop, both ranges | 55 deg | 90.8 deg | fast_hot |
+| phase margin, CMFB loop | 55 deg | 62.0 deg | fast_hot |
 | phase margin, CMFB loop, drawn OTA alone | 55 deg | 64.1 deg | fast_hot |
-| demodulator boost, drawn demodulator | 5 to 8 dB | 5.41 to 6.04 dB | slow_cold, fast_hot |
-| demodulator node in overload, at 1.98 V | 1.98 V | 1.19 V | slow_cold |
-| SINAD from supply ramp and reset | 30 dB | 53.28 dB | slow_cold |
-| start-up settling | 1000 us | 366 us | every corner |
+| demodulator boost, drawn demodulator | 5 to 8 dB | 6.17 to 6.84 dB | slow_cold, fast_hot |
+| demodulator node in overload, at 1.98 V | 1.98 V | 1.24 V | slow_cold |
+| SINAD from supply ramp and reset | 30 dB | 53.06 dB | fast_hot |
+| start-up settling | 1000 us | 366 us | fast_hot |
 | sequencer flow: routing violations | 0 | 0 | |
-| sequencer flow: setup and hold slack, 5% derate | 0 ns | 0.117 ns (hold) | fast Liberty |
-| CMRR at 50 Hz, 5 mismatch samples (stretch) | 70 dB | 94.0 dB | tt |
-| 5 kHz ripple (stretch) | 1 mV | 0.045 mV | fast_hot |
-| 5 kHz ripple with zero input, 10 mismatch samples (stretch) | 1 mV | 0.70 mV | tt |
-| model against transistors, high-range gain (stretch) | 1 dB | 0.099 dB | fast_hot |
-| OTA DC gain (project row) | 80 dB | 76.2 dB, missed | fast_hot |
+| sequencer flow: setup and hold slack, 5% derate | 0 ns | 0.127 ns (hold) | fast Liberty |
+| servo, held offset in normal mode, 10 mismatch samples (project row) | 100 uV | 99.2 uV | tt |
+| servo, leakage term at the output (project row) | 10 mV | 0.15 mV | tt |
+| servo, FAST loop's crossover and margin (model, project rows) | 500 Hz, 45 deg | 321 Hz, 67.6 deg | tt, fast_hot |
+| servo, high-pass corner, high range (model, project row) | 0.5 Hz | 0.33 Hz | fast_hot |
+| servo with 300 mV held: gain change, SINAD, settling (project rows) | 0.5 dB, 30 dB, 3 ms | -5.5 dB, 19.3 dB, 7.7 ms, missed | slow_cold, fast_hot |
+| servo outputs' room to the rails with 300 mV held (project row) | 100 mV | 212 mV | fast_hot |
+| CMRR at 50 Hz, 5 mismatch samples (stretch) | 70 dB | 81.1 dB | tt |
+| 5 kHz ripple (stretch) | 1 mV | 0.030 mV | fast_hot |
+| 5 kHz ripple with zero input, 10 mismatch samples (stretch) | 1 mV | 0.35 mV | tt |
+| model against transistors, high-range gain (stretch) | 1 dB | 0.050 dB | fast_hot |
+| OTA DC gain (project row) | 80 dB | 76.1 dB, missed | fast_hot |
 
 Both drawn cells have zero DRC errors and an LVS match (`signoff/ota.toml` and `signoff/demod.toml`
-end SIGNOFF PASS), and the four planted faults are caught: two in circuits (the CMFB's sense
-polarity, the high-range feedback unit drawn at 200 fF), one in the layout (a varactor on the
-other bank's boost line) and one in the logic (a track window on the chopper edge). The channel's
-verdict is SIGNOFF OPEN: only the OTA's DC gain at fast_hot, at 1.98 V and at 1.62 V, is in
-`signoff/pending`, after three attempts recorded in `doc/failures.md`. The noise figure is an
-estimate, because ngspice has no periodic noise analysis. The channel's supply power leaves out the
-sequencer, which runs in Icarus, and the flow's estimate of 0.23 uW brings the total to 4.51 uW. A
-differential DC input of 1.3 mV (high range) or 5.3 mV (low range) takes the output 1% off its
-line, and the channel has no DC servo (`make dcrange`, outside CI). `make test` took 7,618 CPU-s
-(1,132 s on 8 cores), within its budget of 9,000 CPU-s.
+end SIGNOFF PASS), and the five planted faults are caught: three in circuits (the CMFB's sense
+polarity, the high-range feedback unit drawn at 200 fF, the servo taking its inputs from the
+opposite outputs), one in the layout (a varactor on the other bank's boost line) and one in the
+logic (a track window on the chopper edge). The channel's verdict is SIGNOFF OPEN. The open items
+in `signoff/pending` are the OTA's DC gain at fast_hot (after three attempts recorded in
+`doc/failures.md`), the servo's gain, SINAD and settling with 300 mV of electrode offset (after four
+designs recorded there, because each chopper edge takes about 3 pC from a servo that must also be
+quiet), and the impedance-boosting loop, which is not built. The noise figure is an estimate,
+because ngspice has no periodic noise analysis. The channel's supply power leaves out the
+sequencer, which runs in Icarus, and the flow's estimate of 0.25 uW brings the total to 5.42 uW.
+
+The DC servo holds the output at its own small offset in normal mode, with a high-pass corner under
+0.5 Hz at every corner, and its fast-settle mode takes up a 300 mV step in about 25 ms in the
+model and 55 ms on transistors at tt (`make acquire`, outside CI). Hold SETTLE for 2 ms after
+power-up, and for 100 ms after an electrode offset step; the datasheet gives the reasons.
+`make test` took @@CPU@@ CPU-s (@@WALL@@ s with at most four simulations at once on 8 cores), against
+its budget of 9,000 CPU-s.
 
 ## Getting started
 

@@ -41,7 +41,7 @@ node toward vcm (PULL), which brings the OTA out of the high common mode that th
 leave, and the same phase clears the DC servo: its outputs go to vcm and its inputs to the channel
 outputs' mean. The pull opens one period before the reset ends, so the OTA settles with its
 feedback capacitors shorted alone and no common-mode step is stored. The chopper and the servo's
-own chopper reconnect one clock after reset ends. Bias, CMFB and input nodes settle within @@STARTUP@@ us
+own chopper reconnect one clock after reset ends. Bias, CMFB and input nodes settle within 366 us
 of the end of a 10 us supply ramp.
 
 Then hold SETTLE high. When the clear ends, the servo's integrator passes its own input offset to
@@ -54,13 +54,14 @@ and the signal's value at the release stays as an offset that normal mode remove
 
 | RANGE | feedback | gain at 100 Hz (transistors) | linear DC input (transistors, tt) |
 |---|---|---|---|
-| 1 (high) | 100 fF | 45.31 to 45.72 dB | 1.32 mV |
-| 0 (low) | 400 fF | 33.38 to 33.89 dB | 5.47 mV |
+| 1 (high) | 100 fF | 46.03 to 46.48 dB | 1.32 mV |
+| 0 (low) | 400 fF | 34.12 to 34.66 dB | 5.47 mV |
 
 A change of RANGE is applied at the start of a chop period. It runs the reset for one chop period
 without the pull, and the servo keeps its state through it, since the charge that cancels an
 electrode offset does not depend on the range. The output's 100 Hz tone is back within 2% of its
-settled amplitude and phase @@RANGESETTLE@@ after the change (range_settle_ms of the channel bench).
+settled amplitude and phase 0.74 to 0.81 ms after the change at the three corners (range_settle_ms
+of the channel bench in the sign-off run named below).
 
 ### Phases
 
@@ -112,49 +113,65 @@ summing nodes through a chopper of its own, so its output enters the chopped dom
 would. An electrode offset V_eo is cancelled when the servo's differential output is
 -(C_in / C_s) V_eo, which is -1 V for 300 mV, and its outputs then sit 0.5 V either side of vcm.
 
-| mode | what sets the integrator's rate | crossover or corner, high range (model) |
-|---|---|---|
-| normal | three pseudo-resistor elements a side into 10 pF, a time constant of tens of seconds at fast_hot and far longer at the other corners | corner @@CORNER@@ |
-| FAST (SETTLE high) | a 66 fF switched capacitor a side, moved once a chop period, 0.33 nS | crossover @@CROSS@@, phase margin @@MARGIN@@ |
+| mode | what sets the integrator's rate |
+|---|---|
+| normal | three pseudo-resistor elements a side into 10 pF, a time constant of tens of seconds at fast_hot and far longer at the other corners |
+| FAST (SETTLE high) | a 66 fF switched capacitor a side, moved once a chop period: 0.33 nS, set by a capacitor and the clock |
 
-The low range's corner is four times lower. The corner, FAST's crossover and margin and the
-recovery times come from the real-number model, whose servo parameters are measured at each corner
-by block simulations of the integrator. The FAST margin leaves out the switched capacitor's own
-sampling, about 15 degrees at 320 Hz.
+| figure (model) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| servo's high-pass corner, high range | 2.7 mHz | 0.064 mHz | 0.33 Hz |
+| the same, low range | 0.69 mHz | 0.016 mHz | 0.083 Hz |
+| FAST loop's crossover, high range | 321 Hz | 320 Hz | 318 Hz |
+| FAST loop's phase margin | 68.9 deg | 69.9 deg | 67.6 deg |
+| 300 mV step taken up within 1% of the linear range, FAST | 23.7 ms | 22.8 ms | 25.3 ms |
+| the same without FAST (extrapolated, at least) | 8,700 s | 345,000 s | 66 s |
+
+The corners, FAST's crossover and margin and the recovery times come from the real-number model,
+whose servo parameters are measured at each corner by block simulations of the integrator, in the
+sign-off run named below. The corner spreads with the pseudo-resistors and is set at fast_hot,
+where they are lowest; the 0.5 Hz gain there is 1.41 dB under the 100 Hz gain. The FAST margin
+leaves out the switched capacitor's own sampling, about 15 degrees at 320 Hz.
 
 How long to hold SETTLE for a 300 mV step, from the servo at vcm: the model's output comes within 1%
-of its 250 mV linear range after @@RECOVERY@@. A transistor run at tt (`make acquire`,
+of its 250 mV linear range after the times above. A transistor run at tt (`make acquire`,
 benches/acquire.sp, outside CI, run on 2026-12-24 with the netlists of commit d593537) took longer:
 the servo's output moved at about 25 V/s while the channel's output was clipped near 0.8 V, reached
 its final level after about 40 ms, and the output's mean was within 20 mV of zero after 55 ms and
 still 14 mV off at 80 ms. The model clips the output at the OTA's clamp, about 1.3 V, where the
 channel clips lower, so it is about two times optimistic. Hold SETTLE for at least 100 ms after a
-step of 300 mV. Without SETTLE the same step takes @@NORMAL@@ (the model, extrapolated from its rate
-at the end of a record of seconds), because each pseudo-resistor element saturates at a few fA.
+step of 300 mV. Without SETTLE the same step takes the far longer times of the table, because each
+pseudo-resistor element saturates at 0.57 fA at tt.
 
 The servo does not yet hold 300 mV with the channel's gain and distortion intact. Each chopper edge
 takes about 3 pC from its outputs, which a servo quiet enough for the noise row gives back over
-tens of microseconds, and the OTA sits in its clamp meanwhile. With 300 mV held at tt the gain
-moves by @@SGAIN@@ and the SINAD is @@SSINAD@@ (the powerup bench's servo segment), and these rows
-stay open. Keep the electrode offset well under 300 mV where the gain matters.
+tens of microseconds, and the OTA sits in its clamp meanwhile. With 300 mV held the gain moves by
+-2.0 to -5.5 dB and the SINAD is 19.3 to 22.7 dB over the corners (the powerup bench's servo
+segment), and these rows stay open. With -300 mV at tt the gain moves by 0.05 dB and the SINAD is
+33.5 dB. Keep the electrode offset well under 300 mV where the gain matters.
+
+In normal mode the servo holds the output at its own offset plus the leakage at its inputs times
+its pseudo-resistors, which is 0.14 to 99 uV referred to the input by the high range's lowest
+gain of 43 dB in ten fixed-seed mismatch samples at tt (0.1 to 67 uV by the 46.3 dB that the
+channel has there). The leakage term alone is at most 0.15 mV at the output at the three
+corners, where at slow_cold the simulator's gmin reads it low by up to three times.
 
 ## Performance
 
 The table gives every row of the specification and of the project's own configuration at the
 three corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R and C) and fast_hot (ff,
-1.98 V, 70 C, low R and C). Mismatch rows run ten (offset) or five (cmrr) fixed-seed samples at
-tt. The source column says whether a figure comes from transistors, the model, an estimate or the
-sequencer's flow. The last column is the label that signoff puts on the netlist: "schematic" for
-the channel's rows, because the front end, the followers and the drivers are schematics there
-while the OTA and the demodulator are extracted, and "layout" for the drawn blocks' own
-configurations, which simulate the extracted cell alone.
+1.98 V, 70 C, low R and C). Mismatch rows run ten (offset, the servo's held offset) or five (cmrr)
+fixed-seed samples at tt. The source column says whether a figure comes from transistors, the
+model, an estimate or the sequencer's flow, and the last column names the blocks simulated, which
+are extracted (the OTA and the demodulator) and which are schematics.
 
-The table is written by `doc/datasheet.py` from the values of the sign-off run of commit 72dc2b8
-on a clean clone (2026-12-23), which is also the run that the plots below name. The logic
-testbench, the measurement tests and the flow have no process corner, and signoff files their
+The table is written by `doc/datasheet.py` from the values of the sign-off run named in its first
+line, which is also the run that the plots below name and that gives the figures in the text. The
+logic testbench, the measurement tests and the flow have no process corner, and signoff files their
 figures under tt. The OTA's DC gain stays under the project's 80 dB row at fast_hot after three
-recorded attempts (`doc/failures.md`, "A0 of 62 to 73 dB"). The corner crossings are in
-`doc/crossings.md`.
+recorded attempts (`doc/failures.md`, "A0 of 62 to 73 dB"), and the servo's rows at 300 mV of
+electrode offset stay open after four (`doc/failures.md`, "300 mV of electrode offset against the
+servo's noise"). The corner crossings are in `doc/crossings.md`, run before the servo was added.
 
 <!-- performance table -->
 <!-- Written by doc/datasheet.py from the values of the sign-off run of commit 72dc2b8 on a clean clone (2026-12-23); edit the generator, not this table. -->
@@ -201,25 +218,29 @@ recorded attempts (`doc/failures.md`, "A0 of 62 to 73 dB"). The corner crossings
 ## Supply power
 
 The channel's figure is VDD times the mean supply current of a transistor run at tt, over one period of a
-1 mV tone at 100 Hz in the high range. It covers the bias reference, the OTA, the followers and the
-switch drivers. The sequencer runs in Icarus there, so its flip-flops are added as the flow's
-estimate.
+1 mV tone at 100 Hz in the high range. It covers the bias reference, the OTA, the followers, the DC
+servo and the switch drivers. The sequencer runs in Icarus there, so its flip-flops are added as
+the flow's estimate.
 
 | part | power at tt | source |
 |---|---|---|
-| channel without the sequencer | 4.273 uW | transistors |
-| sequencer at 160 kHz | 0.232 uW | estimate: OpenSTA's report_power on the routed netlist with the flow's parasitics, tt Liberty, inputs toggling 0.1 times a clock period |
-| total | 4.505 uW | sum of the two, against 7 uW |
+| channel without the sequencer | 5.172 uW | transistors |
+| sequencer at 160 kHz | 0.252 uW | estimate: OpenSTA's report_power on the routed netlist with the flow's parasitics, tt Liberty, inputs toggling 0.1 times a clock period |
+| total | 5.424 uW | sum of the two, against 7 uW |
+
+The servo takes about 0.5 uA of the channel's current: 200 nA in its input pair, about 100 nA in
+each output branch and 100 nA in the replica that biases its common-mode loop.
 
 ## Gain against frequency
 
 ![Gain against frequency, both ranges, three corners, model](gain_model.png)
 
 The curves come from the real-number model, run at each tone from 0.5 Hz to 2 kHz in both ranges
-at the three corners. The passband is flat from 0.5 Hz, because the pseudo-resistor's time constant
-is far longer than a chop period. The upper edge is set by the followers' low-pass and the hold:
+at the three corners. The lower edge is the DC servo's high-pass, whose corner is highest at
+fast_hot (0.33 Hz), where the 0.5 Hz gain is 1.4 dB down; at tt and slow_cold the passband is flat
+from 0.5 Hz. The upper edge is set by the followers' low-pass and the hold:
 the gain is about 2 dB down at 1 kHz and 6 dB down at 2 kHz. The model agrees with the transistor
-run at 100 Hz to within 0.10 dB.
+run at 100 Hz to within 0.05 dB.
 
 ## Noise
 
@@ -228,10 +249,21 @@ run at 100 Hz to within 0.10 dB.
 The flat lines are the estimate of the chopped channel, which is white in the signal band because
 the OTA's flicker noise is moved to 5 kHz and cancelled. The curves are the OTA's own
 input-referred noise while it tracks, without chopping, for comparison. The estimate is `.noise` of
-the tracking channel folded by the track-and-hold transfer with the varactors' kT/C, because
-ngspice has no periodic noise analysis. The specification's 200 nV/rtHz applies to the high
-range. The low range's estimate is 157 nV/rtHz at tt, 208 at slow_cold and 170 at fast_hot,
-because its closed-loop gain is four times lower while the OTA's own noise stays.
+the tracking channel, with C_s on the summing nodes, summed over every alias of the demodulated
+10 kHz samples and referred by the settled gain, with the varactors' kT/C, because ngspice has no
+periodic noise analysis. The DC servo's own output noise is not chopped, so it is summed over the
+multiples of 10 kHz and referred to the input by C_s / C_in. The specification's 200 nV/rtHz
+applies to the high range.
+
+| estimate | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| high range | 157.7 nV/rtHz | 170.9 nV/rtHz | 171.7 nV/rtHz |
+| of which the servo | 120.8 nV/rtHz | 112.2 nV/rtHz | 132.8 nV/rtHz |
+| low range | 217.3 nV/rtHz | 250.6 nV/rtHz | 236.0 nV/rtHz |
+
+The servo's share is set by the flicker noise of its first stage and by how much of its output
+noise the track-and-hold folds. The low range's estimate is higher because its closed-loop gain is
+four times lower while the OTA's and the servo's noise stay.
 
 ## Output
 
@@ -262,7 +294,20 @@ writes them to a file that the model reads when it starts:
 
 | parameter | meaning | measured by | tt |
 |---|---|---|---|
-@@MODELPARAMS@@
+| a_0 | OTA DC gain | .ac of the front end and OTA, chopper static, at 0.5 Hz | 19,321 (85.7 dB) |
+| c_in, c_s | input and servo capacitor | admittance at 5 kHz | 9.98 pF, 2.99 pF |
+| c_fb_hi, c_fb_lo | feedback capacitor of each range | admittance at 5 kHz | 100.1 fF, 400.0 fF |
+| c_p_hi, c_p_lo | summing-node capacitance | charge balance at the summing node at 5 kHz | 4.93 pF, 4.62 pF |
+| r_ps | feedback pseudo-resistor | feedback conductance at 0.5 Hz | 0.99 TOhm |
+| g_b, k_rd | boost and read sharing | two runs of the demodulator with its followers, driven by the sequencer in d_cosim, at +-50 mV | 2.118, 0.9988 |
+| t_track_end, t_read | end of bank A's track window, delay to its read | edges of the same runs | 93.85 us, 12.50 us |
+| g_follower, f_lp | follower gain and pole into 10 pF | .ac of the follower at the read level | 0.9955, 1.297 kHz |
+| c_int | servo's integrating capacitor | admittance | 9.98 pF |
+| r_in, i_sat | servo's input pseudo-resistor chain, small-signal and saturation | transient of two elements held until they settle, gmin 1e-18 S, scaled to the chain | 366 TOhm, 0.57 fA |
+| g_f | FAST conductance | rate of the servo's output in FAST for a small input | 0.333 nS |
+| y_clip | held level at the OTA's clamp | OTA with a large input, times g_b k_rd | 1.37 V |
+| v_n_hi, v_n_lo | input noise density | the noise estimate, the servo's share included | 157.7, 217.3 nV/rtHz |
+| v_os | OTA offset at its output | .op of one fixed-seed mismatch sample of the OTA | 0.385 mV |
 
 At a corner without mismatch the bench still takes v_os from one fixed-seed sample, so the model's
 5 kHz ripple (ripple_mv in the model bench) is that of one mismatched OTA. Run the model at one
@@ -281,23 +326,25 @@ The sequencer (rtl/seq.sv) goes through the stock OpenROAD flow for sky130_fd_sc
 | figure | result |
 |---|---|
 | routing DRC and unrouted nets | 0 |
-| setup slack, slow and fast | 99.51 ns, 99.83 ns |
-| hold slack, slow and fast | 0.439 ns, 0.117 ns |
+| setup slack, slow and fast | 99.36 ns, 99.80 ns |
+| hold slack, slow and fast | 0.288 ns, 0.127 ns |
 
-The setup slacks are those of the 100 ns bound on the asynchronous inputs RST_N and RANGE into
-their synchronisers. Paths between registers have about 6.2 us of slack.
+The setup slacks are those of the 100 ns bound on the asynchronous inputs RST_N, RANGE and SETTLE
+into their synchronisers. The derate in force is the SDC's own, 0.95 early and 1.05 late, which the
+timing script checks. Paths between registers have about 6.2 us of slack.
 
 ## Layout of the core
 
 The OTA and the demodulator are drawn by `layout/core.py` (`make layout`) and simulated from
-Magic's extraction, capacitance only, in every bench of the channel. The other blocks are
-schematics. Both cells are DRC clean in the kit's KLayout deck and in Magic, and match their
+Magic's extraction, capacitance only, in every bench of the channel. The other blocks, the DC
+servo among them, are schematics. The layout script places each row from the one before and stops
+without writing any GDS where two rows or devices overlap. Both cells are DRC clean in the kit's KLayout deck and in Magic, and match their
 schematics in netgen.
 
 | cell | size | content |
 |---|---|---|
 | ota | 104.5 x 110.8 um | both input pairs in common centroid (ABBA, two rows crossed, a dummy at each row end), the PMOS tail copies above and below the PMOS pair, the NMOS tail copies around the NMOS pair, the bias and CMFB devices in their own ring under the three MIMs |
-| demod | 79.8 x 67.7 um | the 16 varactor fingers in a 4 x 4 common centroid of the four units under the four Cgp MIMs, the level-shift MIMs beside them, the 16 switches in one band facing the OTA outputs |
+| demod | 86.0 x 84.5 um | the 16 varactor fingers in a 4 x 4 common centroid of the four units, the Cgp and level-shift MIMs in common centroids of their own, and the 16 switches in two mirrored halves, bank B's lines the mirror of bank A's, with vss shields between the held tracks and past dp and dn |
 
 ![OTA](layout_ota.png)
 

@@ -263,3 +263,40 @@ and preset (the first three with a FAST window that ended before the residual se
 The servo rows stay in the pending list with these figures. A coarse capacitive DAC driven from the
 rails, with the analog servo taking up only its last step, delivers the charge from stiff sources
 and leaves a small C_s for the analog part; it changes the plan.
+
+## Offset of 287 uV after power-up (offset, three mismatch samples)
+With the servo in place, three fixed-seed samples of the offset bench read 12 to 287 uV, two over
+the specification's 100 uV. Cause: as the power-on clear ends, the servo's integrator restores its
+virtual ground and its outputs move by its own input offset, which enters the summing nodes as 0.3
+of it and stays for tens of seconds in normal mode; the clear also brought the channel outputs'
+differential during reset into the integrator. Fix: the clear joins both integrator inputs to the
+outputs' mean, and the datasheet's power-up holds SETTLE for 2 ms after the reset, which the offset
+and cmrr benches follow. The three samples then read 0.6 to 2.4 uV (`signoff sim`, 2026-12-24).
+
+## Output 200 mV off after SETTLE (cmrr, two mismatch samples)
+With SETTLE held after power-up and the 150 Hz tone running, the output sat 200 mV off in both
+samples and the CMRR read 75 dB. Cause: FAST takes up any signal below a few hundred Hz, so the
+servo kept the tone's value at the release as an offset. Fix: the cmrr bench starts its
+differential tone as SETTLE falls, and the powerup bench pauses its tone while SETTLE is high. The
+CMRR is then 81 to 89 dB, and the datasheet tells the user to release SETTLE while the input is
+quiet.
+
+## False operating points of the pseudo-resistor chain (model bench)
+The model's first block simulation of the servo's input chain used `.dc` and `.op`, which put the
+floating wells and the middle node on false solutions: at tt the middle sat at 29% of the drive
+where symmetry puts it at half, and at slow_cold 0.3 V drove picoamperes. At gmin 1e-15 S, gmin
+also carried two thirds of the chain's current at slow_cold. Fix: a transient at gmin 1e-18 S that
+holds each drive for 80 s with the middle node on ground, its level by symmetry, and checks each
+reading for settling and symmetry.
+
+## Testbench hang on a missing edge (seq)
+A trial change that swapped FAST and PULL left the sequencer testbench waiting for an edge that
+never came, for ten minutes. Fix: a limit of 3000 clocks that counts as an error and still prints
+the two figures.
+
+## Boost lines coupled unequally (demodulator extraction, tt)
+After bank B's lines were mirrored, partial-length boost tracks still coupled the held nodes
+unequally to their own bank's line (240 to 290 aF) and left -0.19 mV of offset. Fix: every boost
+track runs the grid's full width. A held_ap that took both corner fingers of the old grid was
+1.15 fF heavier to vss than held_an, and the outer Cgp plates lacked an outer shield; the grid is
+mirrored and the shield added. The output offset is -0.011 mV at tt.
