@@ -114,6 +114,21 @@ xs2n vsp splaten sph2 sph2b vdd vss tgate
 xpkp splatep vcm sht shtb vdd vss tgate
 xpkn splaten vcm sht shtb vdd vss tgate
 
+* low-range load across the OTA outputs
+* The low range's feedback factor is four times the high range's, and so would be its tracking
+* bandwidth, over which the track-and-hold folds the OTA's white noise into the baseband. 6 pF
+* across the outputs (12 pF on each side for the differential mode) brings the low range's
+* bandwidth down to the high range's at every corner. The common mode does not see it, so the CMFB
+* loop is as in the high range. Two halves face opposite ways to balance their bottom plates.
+xldp ldp ldn vss mim30
+xldn ldn ldp vss mim30
+* series switches, closed in the low range; W = 4 keeps R_on C under 0.1 us at slow_cold
+xmlsp onp rngb ldp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsn onn rngb ldn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* park both plates on vcm in the high range, so a range change brings no stored charge
+xmlhp ldp rng vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmlhn ldn rng vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * feedback: snp side drives onn, snn side drives onp
 xfbp snp onn rng rngb rstb pullb vcm vdd vss feedback
 xfbn snn onp rng rngb rstb pullb vcm vdd vss feedback
@@ -125,4 +140,6 @@ cw_snp snp vss 10f
 cw_snn snn vss 10f
 cw_splatep splatep vss 10f
 cw_splaten splaten vss 10f
+cw_ldp ldp vss 10f
+cw_ldn ldn vss 10f
 .ends front
