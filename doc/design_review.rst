@@ -447,3 +447,8 @@ repaired with the servo.
      - The estimate sums the spectrum at every alias of the demodulated 10 kHz samples and refers
        the noise by the settled gain.
      - noise at every corner; tests/test_noise.py.
+   * - 47
+     - The noise row binds in both ranges, and the low range read 217 to 251 nV/rtHz.
+     - high
+     - 6 pF across the OTA outputs in the low range gives both ranges one tracking bandwidth.
+     - noise (``noise_lo``) at every corner.

@@ -300,3 +300,14 @@ unequally to their own bank's line (240 to 290 aF) and left -0.19 mV of offset. 
 track runs the grid's full width. A held_ap that took both corner fingers of the old grid was
 1.15 fF heavier to vss than held_an, and the outer Cgp plates lacked an outer shield; the grid is
 mirrored and the shield added. The output offset is -0.011 mV at tt.
+
+## Low range's noise of 217 to 251 nV/rtHz (noise, every corner)
+The noise row binds in both ranges, and the low range read 217.3 (tt), 250.6 (slow_cold) and
+236.0 (fast_hot) nV/rtHz. Cause: the low range's feedback factor is four times the high range's,
+so while a bank tracked, the OTA's closed-loop bandwidth was 35.5 kHz at tt against 10.0 kHz, and
+the track-and-hold folded the OTA's white noise over all of it. Fix: 6 pF across the OTA outputs,
+switched in with the low range in the front end, which brings the low range's tracking bandwidth to
+the high range's (10.0 kHz at tt, 8.9 kHz at slow_cold) and the estimate to 160.3 to 175.8 nV/rtHz.
+Smaller loads fell short: 2 pF left 207.4 nV/rtHz at slow_cold, because the series switches of
+W = 1 isolated the load above 1 MHz (200.5 with W = 4), and 4 pF left 183 to 185 at the corners
+and 204.8 at the crossing of ss, 1.62 V and 0 C with low R and C.
