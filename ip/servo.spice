@@ -129,7 +129,7 @@ xsan cswn outn trka trkab vdd vss servo_switch
 xsbn cswn gn trkb trkbb vdd vss servo_switch
 
 * input switches, lvt PMOS each in a floating n-well of its own, so no junction on an input sees a
-* bias; the far side is parked on its channel output, the input's own DC level, except in FAST
+* bias. Outside FAST the far side is parked on its channel output, the input's own DC level.
 * The power-on clear closes both switches and joins the two far sides, which sets both inputs to
 * the channel outputs' mean within the reset rather than through the pseudo-resistors over hours,
 * and brings no differential of the outputs into the integrator.
