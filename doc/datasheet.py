@@ -142,7 +142,9 @@ def main():
                 values[prefix + record["row"]][corner].append(float(record["value"]))
 
     lines = [
-        "<!-- Written by doc/datasheet.py from the values of " + label + "; edit the generator, not this table. -->",
+        "<!-- Written by doc/datasheet.py; edit the generator, not this table. -->",
+        "",
+        f"The values come from {label}.",
         "",
         "| row | about | limit | tt | slow_cold | fast_hot | unit | source | blocks simulated |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -164,7 +166,7 @@ def main():
         lines.append(f"| {name}{kind} | {about} | {bound(low, high)} | " + " | ".join(cells)
                      + f" | {unit} | {SOURCES[bench]} | {netlist} |")
     with open(target, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        handle.write("# Escalo performance\n\n" + "\n".join(lines) + "\n")
     print(f"datasheet: wrote {target}")
 
     # the same table inside the datasheet, between its markers
