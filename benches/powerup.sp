@@ -45,7 +45,7 @@ spresetn xdut.vsn presetn preset 0 preset_switch
 spresetxp xdut.xservo.xp presetx preset 0 preset_switch
 spresetxn xdut.xservo.xn presetx preset 0 preset_switch
 
-.save v(inp) v(inn) v(outp) v(outn) v(xdut.vsp) v(xdut.vsn)
+.save v(inps) v(inns) v(outp) v(outn) v(xdut.vsp) v(xdut.vsn)
 
 * step control
 * KLU, and a charge floor of 0.1 fC in the step control, because the driver cells' femtofarad nodes
@@ -59,6 +59,6 @@ set num_threads=1
 * d_cosim loads the sequencer from the working folder
 shell ln -sf "$ROOT/build/rtl/seq_cosim.vvp" seq_cosim.vvp
 tran 1u 14.5m uic
-write powerup.raw v(inp) v(inn) v(outp) v(outn) v(xdut.vsp) v(xdut.vsn)
+write powerup.raw v(inps) v(inns) v(outp) v(outn) v(xdut.vsp) v(xdut.vsn)
 .endc
 .end

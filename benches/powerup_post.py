@@ -28,7 +28,10 @@ SETTLE_BAND = 0.02 * LINEAR_RANGE
 def main():
     plot = rawfile.read(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "powerup.raw"))
     t = plot.scale
-    vin = plot["v(inp)"] - plot["v(inn)"]
+    # Read the tone at the source, ahead of the 10 kOhm. With an electrode offset the pins carry the
+    # chopper's charge kicks, which alias into a half-period fit and read the 1 mV tone 13% low or
+    # 37% high, depending on where the timepoints fall.
+    vin = plot["v(inps)"] - plot["v(inns)"]
     vout = plot["v(outp)"] - plot["v(outn)"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     end = OFFSET_START + HALF_PERIOD

@@ -311,3 +311,11 @@ the high range's (10.0 kHz at tt, 8.9 kHz at slow_cold) and the estimate to 160.
 Smaller loads fell short: 2 pF left 207.4 nV/rtHz at slow_cold, because the series switches of
 W = 1 isolated the load above 1 MHz (200.5 with W = 4), and 4 pF left 183 to 185 at the corners
 and 204.8 at the crossing of ss, 1.62 V and 0 C with low R and C.
+
+## Gain with -300 mV read from the input pins (powerup, tt)
+The row servo_gain_negative read +0.05 dB, and -3.81 dB once the low range's load was added, while
+the output's tone moved by 0.2%. Cause: the bench fitted the input tone at the pins, behind the
+10 kOhm, where the chopper's charge kicks on 300 mV of offset alias into a half-period fit, so the
+1 mV tone read 0.874 mV and then 1.366 mV as the timepoints moved. Fix: the tone is read at its
+source. Against it the gain moves -1.09 dB at tt, and the row stands open with the other rows of
+300 mV held.
