@@ -4,7 +4,7 @@ Escalo channel gain, flatness, SINAD, ripple and power
 * One transient holds four segments, because d_cosim cannot load the sequencer a second time
 * in one ngspice run: high range at 100 Hz and 150 Hz, then RANGE falls and the low range
 * runs at 100 Hz and 150 Hz. Each tone starts at zero phase on its segment's edge.
-.param t150hi=11m thi=15.3333m t150lo=27.3333m
+.param t150hi=6m thi=10.3333m t150lo=16.8333m
 
 * supply and bias current drawn out of IBIAS
 * 10 us supply ramp from zero, so no node starts where a floating operating point left it
@@ -45,13 +45,13 @@ shell ln -sf "$ROOT/build/rtl/seq_cosim.vvp" seq_cosim.vvp
 
 * Pause at every simulated millisecond to print the progress, then resume. Each pause adds a
 * few timepoints, and on a 2 ms run the output moved by under 0.1 uV and the CPU time by under 1%.
-let record = 31.6667m
+let record = 21.1667m
 let progress = 1m
 stop when time > $&progress
-tran 1u 31.6667m uic
+tran 1u 21.1667m uic
 while progress < record
   let shown = 1e3 * progress
-  echo "channel: simulated $&shown of 31.7 ms"
+  echo "channel: simulated $&shown of 21.2 ms"
   let progress = progress + 1m
   delete all
   stop when time > $&progress

@@ -8,20 +8,22 @@ from escalo import rawfile, settle, sine  # noqa: E402
 
 FCHOP = 5e3
 
-# segment: tone (Hz), the start of its fit (s) and its periods, where 0.5 is a half-period fit
-# A fit starts 1 ms after its segment's edge, and 2 ms after the range change. Against fits that
-# start 2 ms after every edge, no gain moved by more than 0.002 dB at tt. The 150 Hz tones are
-# fitted over half a period, as the model bench's transistor run is, which cut 6.7 ms of record.
+# segment: tone (Hz) and the start of its fit (s); every tone is fitted over half a period
+# A fit starts 1 ms after its segment's edge, and 1.5 ms after the range change, where the low range
+# has settled to 0.002 dB. On the 31.7 ms records of a sign-off run of commit 90d3ac8, whose fits
+# took whole periods of the 100 Hz tones, half-period fits from the same starts moved the gains by
+# under 0.033 dB and the powers by under 0.01%, and read SINAD 0.5 to 1.2 dB and ripple up to twice
+# lower and higher (doc/runtime.md).
 SEGMENTS = {
-    "hi100": (100.0, 1e-3, 1),
-    "hi150": (150.0, 12e-3, 0.5),
-    "lo100": (100.0, 17.3333e-3, 1),
-    "lo150": (150.0, 28.3333e-3, 0.5),
+    "hi100": (100.0, 1e-3),
+    "hi150": (150.0, 7e-3),
+    "lo100": (100.0, 11.8333e-3),
+    "lo150": (150.0, 17.8333e-3),
 }
 
 # the deck's range change and the end of the low range's 100 Hz segment (s)
-RANGE_CHANGE = 15.3333e-3
-LOW_100_END = 27.3333e-3
+RANGE_CHANGE = 10.3333e-3
+LOW_100_END = 16.8333e-3
 
 
 def main():
@@ -32,11 +34,8 @@ def main():
 
     # gains of both ranges at 100 Hz and 150 Hz
     gains = {}
-    for name, (freq, start, periods) in SEGMENTS.items():
-        if periods == 0.5:
-            gains[name] = sine.gain_db_half_period(t, vin, vout, freq, start)
-        else:
-            gains[name] = sine.gain_db(t, vin, vout, freq, start, periods)
+    for name, (freq, start) in SEGMENTS.items():
+        gains[name] = sine.gain_db_half_period(t, vin, vout, freq, start)
         print(f"channel: {name} gain {gains[name]:.3f} dB")
 
     figures = {
@@ -48,20 +47,21 @@ def main():
     }
 
     # distortion, ripple and power of the high range at 100 Hz
-    freq, start, _ = SEGMENTS["hi100"]
-    figures["sinad_hi_db"] = sine.sinad_db(t, vout, freq, start, 1)
-    figures["ripple_hi_mv"] = 1e3 * sine.ripple_peak(t, vout, freq, FCHOP, start, 1)
-    supply = sine.time_mean(t, -plot["i(vdd)"], start, start + 1 / freq)
+    freq, start = SEGMENTS["hi100"]
+    figures["sinad_hi_db"] = sine.sinad_db_half_period(t, vout, freq, start)
+    figures["ripple_hi_mv"] = 1e3 * sine.ripple_peak_half_period(t, vout, freq, FCHOP, start)
+    supply = sine.time_mean(t, -plot["i(vdd)"], start, start + 0.5 / freq)
     figures["power_uw"] = 1e6 * float(os.environ["SIGNOFF_VDD"]) * supply
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 
     # The settling time has no row, so a record on which it cannot be measured says why and
-    # leaves the rows above standing.
+    # leaves the rows above standing. Against the settled tone of the last half period it read
+    # within 3 us of the whole period's figure on the records named above.
     freq = SEGMENTS["lo100"][0]
     try:
-        range_settle = settle.tone_settle_time(t, vout, freq, RANGE_CHANGE, LOW_100_END)
+        range_settle = settle.tone_settle_time(t, vout, freq, RANGE_CHANGE, LOW_100_END, periods=0.5)
     except ValueError as error:
         print(f"channel: the settling after the range change was not measured: {error}")
         return

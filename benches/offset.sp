@@ -1,9 +1,9 @@
 Escalo input offset and zero-input ripple
 .include ip/escalo.spice
 
-* One transient steps the DC input from zero to +0.5 mV and -0.5 mV, because d_cosim cannot load
-* the sequencer a second time in one ngspice run. The zero step lasts 3.7 ms, which holds the
-* power-up, the reset and SETTLE, and the others 1.6 ms each.
+* One transient steps the DC input from zero to +0.5 mV, because d_cosim cannot load the sequencer
+* a second time in one ngspice run. The zero step lasts 3.1 ms, which holds the power-up, the reset
+* and SETTLE, and the +0.5 mV step 1 ms.
 
 * 10 us supply ramp from zero, so no node starts where a floating operating point left it
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -11,7 +11,7 @@ ibias ibias 0 100n
 
 * differential DC input through 10 kOhm per side
 vmid mid 0 {vdd/2}
-vstep step 0 pwl(0 0 3.7m 0 3.701m 0.5m 5.3m 0.5m 5.301m -0.5m)
+vstep step 0 pwl(0 0 3.1m 0 3.101m 0.5m)
 einp inps mid step 0 0.5
 einn inns mid step 0 -0.5
 rinp inps inp 10k
@@ -43,7 +43,7 @@ set num_threads=1
 
 * d_cosim loads the sequencer from the working folder
 shell ln -sf "$ROOT/build/rtl/seq_cosim.vvp" seq_cosim.vvp
-tran 1u 6.9m uic
+tran 1u 4.1m uic
 write offset.raw v(outp) v(outn)
 .endc
 .end

@@ -8,10 +8,14 @@ from escalo import offset, rawfile, sine  # noqa: E402
 
 FCHOP = 5e3
 
-# each step's mean is taken over its last 1 ms, five whole chop periods, 0.6 ms after the step or
-# 0.5 ms after SETTLE falls
-STEPS = {"zero": 2.7e-3, "pos": 4.3e-3, "neg": 5.9e-3}
-WINDOW = 1e-3
+# each step's mean is taken over its last 0.4 ms, two whole chop periods, 0.6 ms after the step or
+# 0.5 ms after SETTLE falls, and the DC gain from the +0.5 mV step alone. On the ten 6.9 ms records
+# of a sign-off run of commit 90d3ac8, whose means took 1 ms and whose gain took a second step to
+# -0.5 mV, these windows moved the offset by under 0.15 uV and the ripple by at most 0.01 mV
+# (doc/runtime.md).
+STEPS = {"zero": 2.7e-3, "pos": 3.7e-3}
+STEP = 0.5e-3
+WINDOW = 0.4e-3
 
 
 def main():
@@ -24,11 +28,12 @@ def main():
         means[name] = sine.time_mean(t, vout, start, start + WINDOW)
         print(f"offset: {name} input, mean output {1e3 * means[name]:.4f} mV")
 
-    vos = offset.offset_uv(means["zero"], means["pos"], means["neg"], step=1e-3)
+    # the zero input's mean stands for the negative side of the step
+    vos = offset.offset_uv(means["zero"], means["pos"], means["zero"], step=STEP)
     print(f"offset: signed offset {vos:.3f} uV")
     print(f"vos_uv = {abs(vos):.4g}")
 
-    # 5 kHz ripple with zero input; the 1 kHz tone only sets a window of whole periods
+    # 5 kHz ripple with zero input; the 2.5 kHz tone only sets a window of whole periods
     ripple = sine.ripple_peak(t, vout, 1 / WINDOW, FCHOP, STEPS["zero"], 1)
     print(f"ripple_zero_mv = {1e3 * ripple:.4g}")
 

@@ -32,7 +32,9 @@ set num_threads=1
 
 * d_cosim loads the sequencer from the working folder
 shell ln -sf "$ROOT/build/rtl/seq_cosim.vvp" seq_cosim.vvp
-tran 1u 3m uic
+* Twice the 1000 us limit: on the 3 ms records of a sign-off run of commit 90d3ac8, each node's
+* settling read the same from the first 1.6 ms, against its last chop period there.
+tran 1u 2m uic
 write startup.raw v(xdut.onp) v(xdut.onn) v(xdut.snp) v(xdut.snn) v(xdut.vbn) v(xdut.vcm) i(vdd)
 .endc
 .end

@@ -15,8 +15,8 @@ from escalo import rawfile  # noqa: E402
 
 # range: 100 Hz segment of the channel bench's record (s)
 SEGMENTS = {
-    "high range (RANGE = 1)": (0.0, 11e-3),
-    "low range (RANGE = 0)": (15.3333e-3, 27.3333e-3),
+    "high range (RANGE = 1)": (0.0, 6e-3),
+    "low range (RANGE = 0)": (10.3333e-3, 16.8333e-3),
 }
 
 

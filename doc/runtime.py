@@ -4,19 +4,46 @@ import os
 import sys
 
 
-# Evidence for the step control and the shorter records, from runs of 2026-12-23 at tt on the
-# extracted core (the demodulator before its held nodes were balanced), kept here so the file can be
-# written anew from any sign-off run.
+# Evidence for the step control and the shorter records, from the runs that the text names, kept here
+# so the file can be written anew from any sign-off run.
 CHANGES = """
-## What made the benches cheaper
+## Shorter records after the DC servo
 
-The transient benches (channel, powerup, offset, cmrr and startup) set `.options klu
-chgtol=1e-13`. Nearly every timepoint of a channel run sits at a clock edge, and most of the cost
-was steps rejected by the truncation-error check on the driver cells' femtofarad nodes (4,877
-rejected against 18,668 accepted in 2 ms). A charge floor of 0.1 fC cuts the rejections to about
-350, and KLU's factorisation is about 10% faster. The maximum step, the bridges' edges and the
-saved nodes made no clear difference. Each bench was run at tt with and without the options, on
-the same extracted netlist and with the same seeds:
+With the DC servo in the channel, `make test` of commit f71bae5 took 26,820 CPU-s and 7,609 s of
+wall time on this kind of host, where one channel run ran into its 40-minute time-out, against the
+9,000 CPU-s budget, and a sign-off run did not finish within the 7,200 s that CI allows. A 2 ms
+channel run at tt then took 98 CPU-s beside one other run, and the same record of commit 72dc2b8
+took 75 CPU-s alone on the same host minutes later, where the sign-off run of 72dc2b8 had spent at
+most 41 s on it. So the host ran about two times slower than on 2026-12-23, and the design's growth
+since then about 30% (81 CPU-s with the servo's 82 transistors taken out). About 27 of the 38
+timepoints of each clock period fall at its two edges, at about four Newton iterations each, and the
+load of the 514 transistors' models takes nearly three quarters of the time. `set xtrtol` (the
+truncation-error tolerance of a deck with code models), `reltol=2e-3`, `vntol=1e-5` with
+`abstol=1e-11` and a 2 us maximum step changed the timepoints and iterations by under 10%, and
+`bypass=1` saved a third of the CPU time but moved the output's 50 us means by up to 28 mV, so none
+is set. Three records were shortened instead, each checked on the records of a sign-off run of
+90d3ac8, stopped after those benches, by fitting the shorter windows on the longer records:
+
+| bench | record before | record now | what changed | largest move of a figure |
+|---|---|---|---|---|
+| channel | 31.7 ms | 21.2 ms | the 100 Hz tones fitted over half a period, as the 150 Hz tones were; the low range fitted 1.5 ms after the range change, not 2 ms | gains 0.033 dB; SINAD 0.5 to 1.2 dB lower; ripple up to two times higher (0.059 mV at fast_hot); range_settle_ms 3 us |
+| offset | 6.9 ms | 4.1 ms | means over 0.4 ms, two chop periods, not 1 ms; the gain from one +0.5 mV step, not from +0.5 mV to -0.5 mV | offset 0.15 uV; ripple 0.01 mV |
+| startup | 3 ms | 2 ms | twice the 1000 us limit | none |
+
+The cmrr fit keeps half a period of its 50 Hz common mode: fitted over a quarter period or a third
+on the five records of a cmrr run at tt of the same netlists, the figure read 57.7 to 92.1 dB
+against 81.7 to 88.9 dB over half a period. The powerup bench's segments are each half a period of
+the tone already.
+
+## Step control
+
+The transient benches (channel, powerup, offset, cmrr and startup) set `.options klu chgtol=1e-13`.
+Nearly every timepoint of a channel run sits at a clock edge, and most of the cost was steps
+rejected by the truncation-error check on the driver cells' femtofarad nodes (4,877 rejected against
+18,668 accepted in 2 ms). A charge floor of 0.1 fC cuts the rejections to about 350, and KLU's
+factorisation is about 10% faster. Each bench was run at tt with and without the options on
+2026-12-23, on the extracted netlist of that day (the demodulator before its held nodes were
+balanced) and with the same seeds:
 
 | bench | figure | without | with | a tenth of the margin |
 |---|---|---|---|---|
@@ -32,21 +59,12 @@ the same extracted netlist and with the same seeds:
 | offset | ripple_zero_mv (samples 1 and 2) | 0.466, 0.275 | 0.454, 0.280 | 0.05 |
 | cmrr | cmrr_db (samples 1 and 2) | 100.5, 97.5 | 98.4, 97.7 | 2.8 |
 
-The channel run fell from 1,940 s to 791 s and the others by the same factor of 2.4, to about
-19 CPU-s per simulated ms. Two records were also shortened where the run showed the figure
-settled. The offset bench steps its input every 2 ms and averages 1 ms, 1 ms after each step, in
-a 6.5 ms record that was 12 ms (offset moved by under 0.01 uV and ripple by under 0.01 mV on the
-two samples above). The channel fits start 1 ms after each tone change and 2 ms after the range
-change, in a 38.5 ms record that was 41.5 ms (no gain moved by more than 0.002 dB). The cmrr fit
-keeps its 2 ms start, because a 1 ms start moved the figure by 3.5 dB.
-
-The model bench prints its own CPU time. In the sign-off run of commit 72dc2b8 its block
-simulations took 7.9 to 8.4 CPU-s, the model's runs 2.2 to 2.3 CPU-s and the transistor run 118 to
-136 CPU-s a corner. The transistor run fits half a period of its 100 Hz tone from 1 ms, in a 6 ms
-record, where a whole period needs 11 ms (222 to 258 CPU-s at tt). On one 11 ms run at tt the
-half-period fit read 45.569 dB against 45.556 dB over the whole period, against the 1 dB that the
-model's agreement allows. The flow bench runs every tool on one thread (NUM_CORES = 1).
-"""
+The channel run fell by a factor of 2.4, and the others by the same. The cmrr fit starts 0.5 ms
+after SETTLE falls. The model bench prints its own CPU time for its block simulations, its model
+runs and its transistor run, which fits half a period of its 100 Hz tone from 1 ms in a 6 ms record.
+On one 11 ms run at tt on 2026-12-23 the half-period fit read 45.569 dB against 45.556 dB over the
+whole period, against the 1 dB that the model's agreement allows. The flow bench runs every tool on
+one thread (NUM_CORES = 1)."""
 
 
 def run_seconds(folder):

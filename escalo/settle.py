@@ -81,30 +81,36 @@ def settle_time(t, y, t_start, band=0.02, final_window=None):
     return max(0.0, t[last + 1] - t_start)
 
 
-def tone_settle_time(t, y, freq, t_change, t_end, band=0.02):
+def tone_settle_time(t, y, freq, t_change, t_end, band=0.02, periods=1):
     """Time (s) from t_change until y stays within band of its settled tone at freq.
 
     The settled tone (its DC, amplitude and phase) is fitted over the last whole period before
-    t_end, and y must then stay within band times the settled amplitude of it, at every sample
-    up to t_end, leaving the band before that period starts. A half period would leave room
-    for the tone's later half, but its fit trades a drift of the amplitude against the DC and
-    hides the drift. An error in amplitude or phase shows as a tone of its own, and a change of the DC
-    or of the ripple counts as well. The time is that of the first sample after the last one
-    outside the band. A decaying error tone can pass through zero inside the band, so the figure
-    can be early where the error decays slowly against the period.
+    t_end, or the last half period where periods is 0.5, and y must then stay within band times the
+    settled amplitude of it, at every sample up to t_end, leaving the band before that window
+    starts. A half period fits a shorter record, but its fit trades a drift of the amplitude
+    against the DC and hides the drift, which a whole period shows. An error in amplitude or phase
+    shows as a tone of its own, and a change of the DC or of the ripple counts as well. The time is
+    that of the first sample after the last one outside the band. A decaying error tone can pass
+    through zero inside the band, so the figure can be early where the error decays slowly against
+    the period.
     """
     t, y = record(t, y)
     if not np.all(np.isfinite(y)):
         raise ValueError("the record holds a value that is not finite")
     if not freq > 0 or not 0 < band < 1:
         raise ValueError("frequency must be positive and band between 0 and 1")
-    reference = t_end - 1 / freq
+    if periods not in (0.5, 1):
+        raise ValueError(f"the settled tone is fitted over a half or a whole period, not {periods}")
+    reference = t_end - periods / freq
     if t_change < t[0] or t_end > t[-1] + 1e-9 * (t_end - t_change) or not reference > t_change:
         raise ValueError(f"record {t[0]:g} to {t[-1]:g} s does not hold a period from {t_change:g} s "
                          f"to {t_end:g} s")
 
-    # settled tone over the last whole period
-    settled = sine.fit(t, y, freq, reference, 1)
+    # settled tone over the last whole or half period
+    if periods == 1:
+        settled = sine.fit(t, y, freq, reference, 1)
+    else:
+        settled = sine.fit_half_period(t, y, freq, reference)
     if not settled.amplitude > 0:
         raise ValueError("the settled record has no tone")
     inside = (t >= t_change) & (t <= t_end)
@@ -116,5 +122,5 @@ def tone_settle_time(t, y, freq, t_change, t_end, band=0.02):
         raise ValueError("the record never left the band, so it shows no settling")
     last = np.nonzero(outside)[0][-1]
     if time[last] >= reference:
-        raise ValueError("the record leaves the band in the period that its settled tone is fitted on")
+        raise ValueError("the record leaves the band in the window that its settled tone is fitted on")
     return time[last + 1] - t_change

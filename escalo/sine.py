@@ -193,6 +193,19 @@ def ripple_peak(t, y, freq, fchop, t0, periods, harmonics=CHOP_HARMONICS):
     return np.hypot(coefficients[3], coefficients[4])
 
 
+def ripple_peak_half_period(t, y, freq, fchop, t0, harmonics=CHOP_HARMONICS):
+    """Peak amplitude of the fchop component, as ripple_peak, over half a period of freq from t0.
+
+    The tone, fchop and its harmonics are fitted jointly with DC, as fit_tones does, so a window of
+    whole chop periods keeps the chop tones orthogonal to each other, and the tone, which is not
+    orthogonal to them over half its period, is still separated for a pure tone.
+    """
+    chop_tones = [number * fchop for number in range(1, harmonics + 1)]
+    if not fchop > 0 or freq in chop_tones:
+        raise ValueError(f"chopper frequency {fchop} Hz must be positive and clear of the tone {freq} Hz")
+    return fit_tones(t, y, [freq] + chop_tones, t0, t0 + 0.5 / freq)[1].amplitude
+
+
 def time_mean(t, y, t0, t1):
     """Mean of y(t) over t0 to t1 (s), integrating the piecewise-linear record exactly.
 

@@ -98,6 +98,15 @@ def test_tone_settles_after_a_dead_time(dead):
     assert found == pytest.approx(dead, abs=2e-6)
 
 
+@pytest.mark.parametrize("dead", [0.6e-3, 1.2e-3])
+def test_tone_settles_against_a_half_period(dead):
+    time, value = range_change(lambda x, t, phase: np.where(x < dead, 0.0, settled(t, phase)))
+    end = CHANGE + 6.5e-3
+    assert settle.tone_settle_time(time, value, TONE, CHANGE, end, periods=0.5) == pytest.approx(dead, abs=2e-6)
+    with pytest.raises(ValueError, match="half or a whole"):
+        settle.tone_settle_time(time, value, TONE, CHANGE, end, periods=2)
+
+
 def test_exponential_recovery_enters_at_the_log_of_the_band():
     # The phase puts a peak of the error at tau ln 50 after the dead time, where it enters 2%.
     # The record's 5 kHz ripple, 2% of the band, moves that by up to 2% of tau.
@@ -137,7 +146,7 @@ def test_small_error_stays_inside_and_dc_shift_counts():
 
 def test_unsettled_end_and_bad_records_fail():
     drifting = range_change(lambda x, t, phase: settled(t, phase) * (1 + 0.2 * x / 12e-3))
-    with pytest.raises(ValueError, match="period that its settled tone"):
+    with pytest.raises(ValueError, match="window that its settled tone"):
         settle.tone_settle_time(*drifting, TONE, CHANGE, END)
 
     time, value = range_change(lambda x, t, phase: np.where(x < 1e-3, 0.0, settled(t, phase)))

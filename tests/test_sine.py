@@ -166,6 +166,14 @@ def test_ripple_beside_a_tone():
     assert sine.ripple_peak(time, signal, TONE_HZ, CHOP_HZ, 5e-3, 2) == pytest.approx(0.5e-3, rel=0.01)
 
 
+def test_ripple_beside_a_tone_over_half_a_period():
+    time = uneven_time(12e-3, 2e-6)
+    ripple = tone(time, 0.5e-3, 0.4, freq=CHOP_HZ) + tone(time, 0.3e-3, 1.1, freq=3 * CHOP_HZ)
+    signal = tone(time, 0.2, 0.1, dc=0.9) + ripple
+    assert sine.ripple_peak_half_period(time, signal, TONE_HZ, CHOP_HZ, 5e-3) == pytest.approx(0.5e-3, rel=0.01)
+    assert sine.ripple_peak_half_period(time, signal - ripple, TONE_HZ, CHOP_HZ, 5e-3) < 1e-7
+
+
 def test_no_ripple_from_the_tone_alone():
     time = uneven_time(30e-3, 2e-6)
     assert sine.ripple_peak(time, tone(time, 0.2, 0.1, dc=0.9), TONE_HZ, CHOP_HZ, 5e-3, 2) < 1e-7
