@@ -211,19 +211,25 @@ def run_range(name, rng, folder, env):
 
 
 def estimate(plot, temp_c, track_cap):
-    """Input-referred density (V/rtHz) at FSIG, the settled gain and the fold over S(FCHOP)."""
+    """Input-referred density (V/rtHz) at FSIG, the settled gain, the fold over S(FCHOP) and the
+    tracking bandwidth (Hz), where the gain above the flat band falls 3 dB under it."""
     freq = plot.scale
     onoise = np.abs(plot["onoise_spectrum"])
     inoise = np.abs(plot["inoise_spectrum"])
 
     # The held level at the end of the track window is the settled step of the chopped input, so the
     # noise is referred by the gain of the flat band, where neither the pseudo-resistor's high-pass
-    # (a corner of a few Hz) nor the loop's bandwidth (10 kHz or more) takes anything. That band's
+    # (a corner of a few Hz) nor the loop's bandwidth (about 10 kHz) takes anything. That band's
     # highest point stands for it, since both sides only lower the gain.
     flat = (freq >= SETTLED_BAND[0]) & (freq <= SETTLED_BAND[1])
     if not flat.any():
         raise SystemExit(f"noise: the sweep has no point from {SETTLED_BAND[0]:g} to {SETTLED_BAND[1]:g} Hz")
     gain = np.max(onoise[flat] / inoise[flat])
+    # The folded share of the OTA's white noise grows with this bandwidth.
+    above = (freq > SETTLED_BAND[1]) & (onoise / inoise < gain / np.sqrt(2))
+    if not above.any():
+        raise SystemExit("noise: the gain never falls 3 dB under its flat band in the sweep")
+    bandwidth = freq[np.argmax(above)]
 
     # OTA output noise sampled at twice the chopping rate, demodulated and held
     psd = onoise**2
@@ -234,7 +240,7 @@ def estimate(plot, temp_c, track_cap):
     ktc = 2 * noise.ktc_psd(temp_c, track_cap, HOLD_RATE)
 
     density = noise.input_referred(held, ktc, gain)
-    return density, gain, fold
+    return density, gain, fold, bandwidth
 
 
 def main():
@@ -251,9 +257,10 @@ def main():
     densities = {}
     for name, rng in (("high", 1), ("low", 0)):
         plot = run_range(name, rng, folder, env)
-        density, gain, fold = estimate(plot, temp_c, cap)
+        density, gain, fold, bandwidth = estimate(plot, temp_c, cap)
         densities[name] = np.sqrt(density**2 + servo)
         print(f"noise: {name} range, settled gain {20 * np.log10(gain):.2f} dB, "
+              f"tracking bandwidth {1e-3 * bandwidth:.1f} kHz, "
               f"{fold:.2f} times S(5 kHz) folded, {1e9 * density:.1f} nV/rtHz without the servo, "
               f"{1e9 * densities[name]:.1f} with it")
 
