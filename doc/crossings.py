@@ -54,6 +54,14 @@ def main():
     if not values:
         raise SystemExit("crossings: the run holds no values")
 
+    # A noise bench from before the DC servo prints no servo share, and its figures leave it out.
+    noise_logs = [os.path.join(run_folder, "spec", "noise", corner, "command.log") for corner, _ in CROSSINGS]
+    noise_logs = [path for path in noise_logs if os.path.exists(path)]
+    without_servo = False
+    for path in noise_logs:
+        with open(path) as handle:
+            without_servo |= "noise: servo" not in handle.read()
+
     # write the table
     header = "| row | limit | " + " | ".join(name for name, _ in CROSSINGS) + " | unit |"
     lines = [
@@ -66,7 +74,12 @@ def main():
         "ranges allow. Each block's shortest bench (stab for the OTA, dtpa for the demodulator, noise,",
         "startup for the bias and front end, powerup for the whole channel) runs once at each, on the",
         "extracted core, outside CI. Every row is judged against its own limit, and a miss is kept in",
-        "the table.",
+        "the table." + (" The run below was made before the DC servo was added, so its noise figures leave out"
+                        if without_servo else ""),
+    ]
+    if without_servo:
+        lines.append("the servo's share.")
+    lines += [
         "",
         "| crossing | corner |",
         "|---|---|",

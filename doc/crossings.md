@@ -7,7 +7,8 @@ high supply and heat. The crossings below are the other combinations that the sp
 ranges allow. Each block's shortest bench (stab for the OTA, dtpa for the demodulator, noise,
 startup for the bias and front end, powerup for the whole channel) runs once at each, on the
 extracted core, outside CI. Every row is judged against its own limit, and a miss is kept in
-the table.
+the table. The run below was made before the DC servo was added, so its noise figures leave out
+the servo's share.
 
 | crossing | corner |
 |---|---|
