@@ -10,7 +10,8 @@ drives the 10 pF load. A DC servo integrates the output and feeds it back throug
 and a chopper of its own into the summing nodes, so an electrode offset is taken out ahead of the
 OTA. A SETTLE pin selects its fast-settle mode. A SystemVerilog sequencer makes every phase from a
 160 kHz clock. The channel runs from 1.62 to 1.98 V at 0 to 70 C and has two pin-selected gain
-ranges (40 dB and 28 dB of capacitive gain).
+ranges (40 dB and 28 dB of capacitive gain). In the low range 6 pF is switched across the OTA
+outputs, so both ranges track with one bandwidth and fold the same share of the OTA's noise.
 
 ```
  INP -[chopper]-+- Cin 10p -+- snp -[OTA]- onp -+- DTPA A+ (tracks onp in PH1) -+
@@ -38,7 +39,7 @@ clone (2026-12-24) and are the worst over the corners tt (1.8 V, 27 C), slow_col
 | gain at 150 Hz minus 100 Hz, both ranges | within 3 dB | -0.09 dB at most | fast_hot |
 | model, gain at 0.5 Hz minus 100 Hz, high range (the servo's corner) | within 3 dB | -1.41 dB | fast_hot |
 | model, high-range gain from the block simulations (project row) | 43 to 49 dB | 46.03 to 46.56 dB | slow_cold, fast_hot |
-| input-referred noise at 100 Hz, the servo included (estimate from .noise with folding) | 200 nV/rtHz | 171.7 nV/rtHz | fast_hot |
+| input-referred noise at 100 Hz, each range, the servo included (estimate from .noise with folding) | 200 nV/rtHz | high 171.7, low 175.8 nV/rtHz | fast_hot |
 | offset, 10 mismatch samples, SETTLE held after power-up | 100 uV | 7.9 uV | tt |
 | supply power, channel with the servo (transistors) | 7 uW | 5.17 uW | tt |
 | sequencer power at 160 kHz (flow's estimate, project row) | 2.7 uW | 0.25 uW | tt Liberty |

@@ -28,7 +28,7 @@ The figures on this page come from three kinds of run, and each table says which
 | IBIAS | bias | 100 nA drawn out of the pin, so it comes from VDD |
 | CLK | input | 160 kHz clock, divided by 32 into the 5 kHz chopper |
 | RST_N | input | active-low reset, synchronised on chip |
-| RANGE | input | 1 selects the high range (100 fF feedback), 0 the low range (400 fF) |
+| RANGE | input | 1 selects the high range (100 fF feedback), 0 the low range (400 fF, with 6 pF across the OTA outputs) |
 | SETTLE | input | 1 puts the DC servo in its fast-settle mode (FAST), synchronised on chip like RANGE |
 
 ## Operation
@@ -55,7 +55,7 @@ and the signal's value at the release stays as an offset that normal mode remove
 | RANGE | feedback | gain at 100 Hz (transistors) | linear DC input (transistors, tt) |
 |---|---|---|---|
 | 1 (high) | 100 fF | 46.03 to 46.48 dB | 1.32 mV |
-| 0 (low) | 400 fF | 34.12 to 34.66 dB | 5.47 mV |
+| 0 (low) | 400 fF, 6 pF across the OTA outputs | 33.99 to 34.60 dB | 5.47 mV |
 
 A change of RANGE is applied at the start of a chop period. It runs the reset for one chop period
 without the pull, and the servo keeps its state through it, since the charge that cancels an
@@ -253,17 +253,21 @@ the tracking channel, with C_s on the summing nodes, summed over every alias of 
 10 kHz samples and referred by the settled gain, with the varactors' kT/C, because ngspice has no
 periodic noise analysis. The DC servo's own output noise is not chopped, so it is summed over the
 multiples of 10 kHz and referred to the input by C_s / C_in. The specification's 200 nV/rtHz
-applies to the high range.
+binds in both ranges.
 
 | estimate | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | high range | 157.7 nV/rtHz | 170.9 nV/rtHz | 171.7 nV/rtHz |
 | of which the servo | 120.8 nV/rtHz | 112.2 nV/rtHz | 132.8 nV/rtHz |
-| low range | 217.3 nV/rtHz | 250.6 nV/rtHz | 236.0 nV/rtHz |
+| low range | 160.3 nV/rtHz | 172.1 nV/rtHz | 175.8 nV/rtHz |
 
 The servo's share is set by the flicker noise of its first stage and by how much of its output
-noise the track-and-hold folds. The low range's estimate is higher because its closed-loop gain is
-four times lower while the OTA's and the servo's noise stay.
+noise the track-and-hold folds. The OTA's share is set by its tracking bandwidth, since the
+track-and-hold folds the OTA's white noise over all of it into the signal band. The low range's
+feedback factor is four times the high range's, so RANGE = 0 also switches 6 pF across the OTA
+outputs, which holds the low range's tracking bandwidth to the high range's: 10.0 kHz at tt,
+8.9 kHz at slow_cold and 10.0 kHz at fast_hot in both ranges (the noise bench's log). Both ranges
+then fold the same share of the OTA's noise.
 
 ## Output
 
@@ -306,7 +310,7 @@ writes them to a file that the model reads when it starts:
 | r_in, i_sat | servo's input pseudo-resistor chain, small-signal and saturation | transient of two elements held until they settle, gmin 1e-18 S, scaled to the chain | 366 TOhm, 0.57 fA |
 | g_f | FAST conductance | rate of the servo's output in FAST for a small input | 0.333 nS |
 | y_clip | held level at the OTA's clamp | OTA with a large input, times g_b k_rd | 1.37 V |
-| v_n_hi, v_n_lo | input noise density | the noise estimate, the servo's share included | 157.7, 217.3 nV/rtHz |
+| v_n_hi, v_n_lo | input noise density | the noise estimate, the servo's share included | 157.7, 160.3 nV/rtHz |
 | v_os | OTA offset at its output | .op of one fixed-seed mismatch sample of the OTA | 0.385 mV |
 
 At a corner without mismatch the bench still takes v_os from one fixed-seed sample, so the model's
