@@ -452,3 +452,10 @@ repaired with the servo.
      - high
      - 6 pF across the OTA outputs in the low range gives both ranges one tracking bandwidth.
      - noise (``noise_lo``) at every corner.
+   * - 48
+     - With the servo, a sign-off run did not finish within CI's 7,200 s, and ``make test`` took
+       26,820 CPU-s on a host about two times slower than before.
+     - high
+     - The channel's tones are fitted over half a period, the offset's gain from one step and the
+       start-up record ends at 2 ms; the run of bae96d5 took 22,559 CPU-s there, still over budget.
+     - ``.ci/run``'s CPU total; ``doc/runtime.md``.

@@ -35,6 +35,13 @@ on the five records of a cmrr run at tt of the same netlists, the figure read 57
 against 81.7 to 88.9 dB over half a period. The powerup bench's segments are each half a period of
 the tone already.
 
+The sign-off run of bae96d5, with these records, took 22,559 CPU-s and 6,400 s of wall time on
+the same host, still over the budget there. The plan's CPU section gives 9,927 CPU-s for the CI run
+of d080373 on an idle machine, and f71bae5, with about the same simulated time, took 26,820 CPU-s
+here. Scaled by that ratio, the run of bae96d5 would take about 8,350 CPU-s on an idle machine, an
+estimate that no run here has measured. The channel, powerup, cmrr and offset benches hold 90% of
+the time that the transient benches simulate (63.5, 58, 62.5 and 41 ms of 249 ms).
+
 ## Step control
 
 The transient benches (channel, powerup, offset, cmrr and startup) set `.options klu chgtol=1e-13`.

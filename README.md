@@ -27,27 +27,28 @@ outputs, so both ranges track with one bandwidth and fold the same share of the 
 
 The OTA and the demodulator are drawn (`layout/core.py`) and every bench of the channel simulates
 their Magic extraction, capacitance only, with the front end, the followers, the DC servo and the
-drivers as schematics. The figures below come from the sign-off run of commit @@COMMIT@@ on a clean
-clone (2026-12-24) and are the worst over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
+drivers as schematics. The figures below come from the sign-off run of commit bae96d5 on a clean
+clone (2026-12-25) and are the worst over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
 0 C) and fast_hot (ff, 1.98 V, 70 C) unless a row says otherwise. All corners of every row are in
 `doc/performance.md`, and the datasheet is `doc/datasheet.md`.
 
 | figure | limit | result | where |
 |---|---|---|---|
-| high-range gain, 1 mV at 100 Hz | 43 to 49 dB | 46.03 to 46.48 dB | slow_cold, fast_hot |
-| range step | 11.3 to 12.7 dB | 11.82 to 11.91 dB | fast_hot, slow_cold |
-| gain at 150 Hz minus 100 Hz, both ranges | within 3 dB | -0.09 dB at most | fast_hot |
+| high-range gain, 1 mV at 100 Hz | 43 to 49 dB | 46.04 to 46.51 dB | slow_cold, fast_hot |
+| range step | 11.3 to 12.7 dB | 11.92 to 12.05 dB | fast_hot, slow_cold |
+| gain at 150 Hz minus 100 Hz, both ranges | within 3 dB | -0.12 dB at most | fast_hot |
 | model, gain at 0.5 Hz minus 100 Hz, high range (the servo's corner) | within 3 dB | -1.41 dB | fast_hot |
 | model, high-range gain from the block simulations (project row) | 43 to 49 dB | 46.03 to 46.56 dB | slow_cold, fast_hot |
 | input-referred noise at 100 Hz, each range, the servo included (estimate from .noise with folding) | 200 nV/rtHz | high 171.7, low 175.8 nV/rtHz | fast_hot |
-| offset, 10 mismatch samples, SETTLE held after power-up | 100 uV | 7.9 uV | tt |
+| offset, 10 mismatch samples, SETTLE held after power-up | 100 uV | 7.4 uV | tt |
 | supply power, channel with the servo (transistors) | 7 uW | 5.17 uW | tt |
-| sequencer power at 160 kHz (flow's estimate, project row) | 2.7 uW | 0.25 uW | tt Liberty |
-| phase margin, differential loop, both ranges | 55 deg | 90.8 deg | fast_hot |
+| sequencer power at 160 kHz (flow's estimate, project row) | 1.8 uW | 0.25 uW | tt Liberty |
+| phase margin, differential loop, both ranges | 55 deg | 90.4 deg | tt |
 | phase margin, CMFB loop | 55 deg | 62.0 deg | fast_hot |
 | phase margin, CMFB loop, drawn OTA alone | 55 deg | 64.1 deg | fast_hot |
 | demodulator boost, drawn demodulator | 5 to 8 dB | 6.17 to 6.84 dB | slow_cold, fast_hot |
 | demodulator node in overload, at 1.98 V | 1.98 V | 1.24 V | slow_cold |
+| SINAD, 1 mV at 100 Hz, high range | 30 dB | 48.66 dB | fast_hot |
 | SINAD from supply ramp and reset | 30 dB | 53.06 dB | fast_hot |
 | start-up settling | 1000 us | 366 us | fast_hot |
 | sequencer flow: routing violations | 0 | 0 | |
@@ -56,12 +57,12 @@ clone (2026-12-24) and are the worst over the corners tt (1.8 V, 27 C), slow_col
 | servo, leakage term at the output (project row) | 10 mV | 0.15 mV | tt |
 | servo, FAST loop's crossover and margin (model, project rows) | 500 Hz, 45 deg | 321 Hz, 67.6 deg | tt, fast_hot |
 | servo, high-pass corner, high range (model, project row) | 0.5 Hz | 0.33 Hz | fast_hot |
-| servo with 300 mV held: gain change, SINAD, settling (project rows) | 0.5 dB, 30 dB, 3 ms | -5.5 dB, 19.3 dB, 7.7 ms, missed | slow_cold, fast_hot |
+| servo with 300 mV held: gain change, SINAD, settling (project rows) | 0.5 dB, 30 dB, 3 ms | -2.7 dB, 18.8 dB, 7.7 ms, missed | slow_cold, fast_hot |
 | servo outputs' room to the rails with 300 mV held (project row) | 100 mV | 212 mV | fast_hot |
-| CMRR at 50 Hz, 5 mismatch samples (stretch) | 70 dB | 81.1 dB | tt |
-| 5 kHz ripple (stretch) | 1 mV | 0.030 mV | fast_hot |
-| 5 kHz ripple with zero input, 10 mismatch samples (stretch) | 1 mV | 0.35 mV | tt |
-| model against transistors, high-range gain (stretch) | 1 dB | 0.050 dB | fast_hot |
+| CMRR at 50 Hz, 5 mismatch samples (stretch) | 70 dB | 81.7 dB | tt |
+| 5 kHz ripple (stretch) | 1 mV | 0.059 mV | fast_hot |
+| 5 kHz ripple with zero input, 10 mismatch samples (stretch) | 1 mV | 0.56 mV | tt |
+| model against transistors, high-range gain (stretch) | 1 dB | 0.052 dB | fast_hot |
 | OTA DC gain (project row) | 80 dB | 76.1 dB, missed | fast_hot |
 
 Both drawn cells have zero DRC errors and an LVS match (`signoff/ota.toml` and `signoff/demod.toml`
@@ -80,8 +81,10 @@ The DC servo holds the output at its own small offset in normal mode, with a hig
 0.5 Hz at every corner, and its fast-settle mode takes up a 300 mV step in about 25 ms in the
 model and 55 ms on transistors at tt (`make acquire`, outside CI). Hold SETTLE for 2 ms after
 power-up, and for 100 ms after an electrode offset step; the datasheet gives the reasons.
-`make test` took @@CPU@@ CPU-s (@@WALL@@ s with at most four simulations at once on 8 cores), against
-its budget of 9,000 CPU-s.
+In that run `make test` took 22,559 CPU-s (6,400 s with at most four simulations at once on 8 cores),
+over its budget of 9,000 CPU-s, on a host that ran the same channel record about two times slower
+than on 2026-12-23. `doc/runtime.md` gives the records that were shortened for it and an estimate
+of about 8,350 CPU-s on an idle machine, which no run here has measured.
 
 ## Getting started
 

@@ -47,20 +47,20 @@ of the end of a 10 us supply ramp.
 Then hold SETTLE high. When the clear ends, the servo's integrator passes its own input offset to
 its outputs, which reads at the input as 0.3 of that offset, up to 0.3 mV in a mismatch sample,
 and normal mode takes it up only over tens of seconds. With SETTLE held for 2 ms after the reset the
-offset is 0.6 to 2.4 uV in the mismatch samples that were run, and the offset and cmrr benches do
-the same. Where the electrodes carry an offset, hold SETTLE for the time that the DC servo section
+offset is 0.19 to 7.4 uV in the ten mismatch samples of the sign-off run named below, and the offset
+and cmrr benches do the same. Where the electrodes carry an offset, hold SETTLE for the time that the DC servo section
 gives. Release SETTLE while the input is quiet: FAST takes up any signal below a few hundred Hz,
 and the signal's value at the release stays as an offset that normal mode removes slowly.
 
 | RANGE | feedback | gain at 100 Hz (transistors) | linear DC input (transistors, tt) |
 |---|---|---|---|
-| 1 (high) | 100 fF | 46.03 to 46.48 dB | 1.32 mV |
+| 1 (high) | 100 fF | 46.04 to 46.51 dB | 1.32 mV |
 | 0 (low) | 400 fF, 6 pF across the OTA outputs | 33.99 to 34.60 dB | 5.47 mV |
 
 A change of RANGE is applied at the start of a chop period. It runs the reset for one chop period
 without the pull, and the servo keeps its state through it, since the charge that cancels an
 electrode offset does not depend on the range. The output's 100 Hz tone is back within 2% of its
-settled amplitude and phase 0.74 to 0.81 ms after the change at the three corners (range_settle_ms
+settled amplitude and phase 0.74 to 0.80 ms after the change at the three corners (range_settle_ms
 of the channel bench in the sign-off run named below).
 
 ### Phases
@@ -146,9 +146,11 @@ pseudo-resistor element saturates at 0.57 fA at tt.
 The servo does not yet hold 300 mV with the channel's gain and distortion intact. Each chopper edge
 takes about 3 pC from its outputs, which a servo quiet enough for the noise row gives back over
 tens of microseconds, and the OTA sits in its clamp meanwhile. With 300 mV held the gain moves by
--2.0 to -5.5 dB and the SINAD is 19.3 to 22.7 dB over the corners (the powerup bench's servo
-segment), and these rows stay open. With -300 mV at tt the gain moves by 0.05 dB and the SINAD is
-33.5 dB. Keep the electrode offset well under 300 mV where the gain matters.
+-1.9 to -2.7 dB and the SINAD is 18.8 to 23.1 dB over the corners (the powerup bench's servo
+segment), and these rows stay open. With -300 mV at tt the gain moves by -1.09 dB and the SINAD is
+33.3 dB. The gain is read against the input tone at its source, ahead of the 10 kOhm, which the
+chopper's charge kicks on the offset do not reach. Keep the electrode offset well under 300 mV
+where the gain matters.
 
 In normal mode the servo holds the output at its own offset plus the leakage at its inputs times
 its pseudo-resistors, which is 0.14 to 99 uV referred to the input by the high range's lowest
@@ -165,8 +167,8 @@ fixed-seed samples at tt. The source column says whether a figure comes from tra
 model, an estimate or the sequencer's flow, and the last column names the blocks simulated, which
 are extracted (the OTA and the demodulator) and which are schematics.
 
-The table is written by `doc/datasheet.py` from the values of the sign-off run named in its first
-line, which is also the run that the plots below name and that gives the figures in the text. The
+The table is written by `doc/datasheet.py` from the values of the sign-off run named in the
+sentence above it, which is also the run that the plots below name and that gives the figures in the text. The
 logic testbench, the measurement tests and the flow have no process corner, and signoff files their
 figures under tt. The OTA's DC gain stays under the project's 80 dB row at fast_hot after three
 recorded attempts (`doc/failures.md`, "A0 of 62 to 73 dB"), and the servo's rows at 300 mV of
@@ -174,45 +176,62 @@ electrode offset stay open after four (`doc/failures.md`, "300 mV of electrode o
 servo's noise"). The corner crossings are in `doc/crossings.md`, run before the servo was added.
 
 <!-- performance table -->
-<!-- Written by doc/datasheet.py from the values of the sign-off run of commit 72dc2b8 on a clean clone (2026-12-23); edit the generator, not this table. -->
+<!-- Written by doc/datasheet.py; edit the generator, not this table. -->
 
-| row | about | limit | tt | slow_cold | fast_hot | unit | source | netlist (signoff's label) |
+The values come from the sign-off run of commit bae96d5 on a clean clone (2026-12-25).
+
+| row | about | limit | tt | slow_cold | fast_hot | unit | source | blocks simulated |
 |---|---|---|---|---|---|---|---|---|
-| gain_hi | high-range gain, 1 mV peak differential at 100 Hz | 43 to 49 | 45.56 | 45.31 | 45.72 | dB | transistors | schematic |
-| range_step | high-range minus low-range gain at 100 Hz | 11.3 to 12.7 | 11.91 | 11.93 | 11.83 | dB | transistors | schematic |
-| flat_hi | high range: gain at 150 Hz minus gain at 100 Hz | -3 to 3 | -0.06035 | -0.0573 | -0.06901 | dB | transistors | schematic |
-| flat_lo | low range: gain at 150 Hz minus gain at 100 Hz | -3 to 3 | -0.02958 | -0.03176 | -0.0414 | dB | transistors | schematic |
-| flat_model | model, high range: gain at 0.5 Hz minus gain at 100 Hz | -3 to 3 | 0.02716 | 0.02362 | 0.03317 | dB | model | schematic |
-| noise | input-referred noise at 100 Hz, high range; an estimate from .noise with track-and-hold folding | <= 200 | 89 | 127.7 | 96.08 | nV/rtHz | estimate (.noise, folded) | schematic |
-| offset | magnitude of the untrimmed input-referred offset, zero input, high range | <= 100 | 1.719 to 12.41 (10 samples) |  |  | uV | transistors | schematic |
-| power | supply power including the bias reference, the logic and the switch drivers | <= 7 | 4.273 |  |  | uW | transistors | schematic |
-| pm_hi | phase margin of the OTA differential loop, high range | >= 55 | 90.95 | 95.12 | 91.41 | deg | transistors | schematic |
-| pm_lo | phase margin of the OTA differential loop, low range | >= 55 | 91.66 | 104.4 | 91.05 | deg | transistors | schematic |
-| pm_cm | phase margin of the CMFB loop | >= 55 | 68.57 | 73.12 | 62.24 | deg | transistors | schematic |
-| boost_limit | highest voltage on any demodulator node, with the supply at 1.98 V and the OTA output at its overload level | <= 1.98 | 1.16 | 1.187 | 1.15 | V | transistors | schematic |
-| function_tt | SINAD of the high-range output for 1 mV at 100 Hz, from supply ramp and reset | >= 30 | 53.79 |  |  | dB | transistors | schematic |
-| function | SINAD of the high-range output for 1 mV at 100 Hz | >= 30 | 52 | 52.18 | 51.78 | dB | transistors | schematic |
-| startup | from the end of a 10 us supply ramp until the bias, CMFB and input nodes stay within 2% | <= 1000 | 366 | 366 | 366 | us | transistors | schematic |
-| seq_bench | mismatches of the self-checking sequencer testbench | <= 0 | 0 |  |  |  | logic testbench | configured |
-| seq_reset | unknown output bits after reset | <= 0 | 0 |  |  |  | logic testbench | configured |
-| flow_violations | routing and DRC violations of the sequencer's stock OpenROAD flow | <= 0 | 0 |  |  |  | flow (routed, OpenSTA) | configured |
-| setup_slow | worst setup slack, slow corner, 5% derate | >= 0 | 99.51 |  |  | ns | flow (routed, OpenSTA) | configured |
-| hold_slow | worst hold slack, slow corner, 5% derate | >= 0 | 0.4388 |  |  | ns | flow (routed, OpenSTA) | configured |
-| setup_fast | worst setup slack, fast corner, 5% derate | >= 0 | 99.83 |  |  | ns | flow (routed, OpenSTA) | configured |
-| hold_fast | worst hold slack, fast corner, 5% derate | >= 0 | 0.1174 |  |  | ns | flow (routed, OpenSTA) | configured |
-| cmrr (stretch) | CMRR at 50 Hz under mismatch, against the differential gain at 150 Hz | >= 70 | 93.98 to 102.1 (5 samples) |  |  | dB | transistors | schematic |
-| ripple (stretch) | 5 kHz output ripple, high range, peak | <= 1 | 0.03919 | 0.0383 | 0.04509 | mV | transistors | schematic |
-| model_agree (stretch) | model's high-range gain against the transistors', magnitude of the difference | <= 1 | 0.02231 | 0.01016 | 0.09869 | dB | model | schematic |
-| meas_tests (stretch) | failed tests of the measurement code | <= 0 | 0 |  |  |  | measurement tests | configured |
-| open_loop_gain | OTA DC gain with the output at vcm and at vcm +- 50 mV, both loads | >= 80 | 85.06 | 87.88 | 76.22 | dB | transistors | schematic |
-| open_loop_gain_low_supply | OTA DC gain with the output at vcm and at vcm +- 50 mV, both loads | >= 80 |  |  | 68.8 | dB | transistors | schematic |
-| dtpa_boost | demodulator boost, differential, read charge sharing included | 5 to 8 | 5.708 | 5.41 | 6.041 | dB | transistors | schematic |
-| function_powerup_corners | SINAD of the high-range output for 1 mV at 100 Hz, from supply ramp and reset | >= 30 |  | 53.28 | 54.15 | dB | transistors | schematic |
-| ripple_mismatch (stretch) | 5 kHz output ripple with zero input, high range, in every mismatch sample | <= 1 | 0.03898 to 0.6988 (10 samples) |  |  | mV | transistors | schematic |
-| model_gain_hi | model's high-range gain at 100 Hz, from the block simulations alone | 43 to 49 | 45.6 | 45.32 | 45.84 | dB | model | schematic |
-| logic_power | sequencer power at 160 kHz from the flow's power report (an estimate), under the 2.73 uW that the channel's 4.27 uW leaves | <= 2.7 | 0.232 |  |  | uW | flow (routed, OpenSTA) | configured |
-| ota.pm_cm_ota | phase margin of the CMFB loop, OTA alone with its outputs held at vcm | >= 55 | 69.99 | 74.26 | 64.11 | deg | transistors, OTA alone | layout |
-| demod.boost | demodulator boost, differential, read charge sharing included, with the schematic OTA and followers around it | 5 to 8 | 5.708 | 5.41 | 6.041 | dB | transistors, demodulator alone | layout |
+| gain_hi | high-range gain, 1 mV peak differential at 100 Hz | 43 to 49 | 46.32 | 46.04 | 46.51 | dB | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| range_step | high-range minus low-range gain at 100 Hz | 11.3 to 12.7 | 11.98 | 12.05 | 11.92 | dB | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| flat_hi | high range: gain at 150 Hz minus gain at 100 Hz | -3 to 3 | -0.1027 | -0.09536 | -0.1227 | dB | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| flat_lo | low range: gain at 150 Hz minus gain at 100 Hz | -3 to 3 | -0.03774 | -0.03593 | -0.04236 | dB | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| flat_model | model, high range: gain at 0.5 Hz minus gain at 100 Hz | -3 to 3 | 0.02663 | 0.02361 | -1.412 | dB | model | extracted demod, ota; schematic buffer, drivers, front, servo |
+| noise | input-referred noise at 100 Hz, high range; an estimate from .noise with track-and-hold folding | <= 200 | 157.7 | 170.9 | 171.7 | nV/rtHz | estimate (.noise, folded) | extracted demod, ota; schematic front, servo |
+| noise_lo | input-referred noise at 100 Hz, low range; an estimate from .noise with track-and-hold folding | <= 200 | 160.3 | 172.1 | 175.8 | nV/rtHz | estimate (.noise, folded) | extracted demod, ota; schematic front, servo |
+| offset | magnitude of the untrimmed input-referred offset, zero input, high range | <= 100 | 0.1928 to 7.372 (10 samples) |  |  | uV | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| power | supply power including the bias reference, the logic and the switch drivers | <= 7 | 5.172 |  |  | uW | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| pm_hi | phase margin of the OTA differential loop, high range | >= 55 | 90.91 | 93.98 | 91.56 | deg | transistors | extracted demod, ota; schematic buffer, front, servo |
+| pm_lo | phase margin of the OTA differential loop, low range | >= 55 | 90.42 | 92.72 | 90.48 | deg | transistors | extracted demod, ota; schematic buffer, front, servo |
+| pm_cm | phase margin of the CMFB loop | >= 55 | 68.49 | 72.98 | 62.05 | deg | transistors | extracted demod, ota; schematic buffer, front, servo |
+| boost_limit | highest voltage on any demodulator node, with the supply at 1.98 V and the OTA output at its overload level | <= 1.98 | 1.217 | 1.237 | 1.214 | V | transistors | extracted demod, ota; schematic buffer |
+| function_tt | SINAD of the high-range output for 1 mV at 100 Hz, from supply ramp and reset | >= 30 | 54.35 |  |  | dB | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| function | SINAD of the high-range output for 1 mV at 100 Hz | >= 30 | 50.34 | 51.36 | 48.66 | dB | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| startup | from the end of a 10 us supply ramp until the bias, CMFB and input nodes stay within 2% | <= 1000 | 266.1 | 263.7 | 366 | us | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| seq_bench | mismatches of the self-checking sequencer testbench | <= 0 | 0 |  |  |  | logic testbench | no circuit |
+| seq_reset | unknown output bits after reset | <= 0 | 0 |  |  |  | logic testbench | no circuit |
+| flow_violations | routing and DRC violations of the sequencer's stock OpenROAD flow | <= 0 | 0 |  |  |  | flow (routed, OpenSTA) | no circuit |
+| setup_slow | worst setup slack, slow corner, 5% derate | >= 0 | 99.36 |  |  | ns | flow (routed, OpenSTA) | no circuit |
+| hold_slow | worst hold slack, slow corner, 5% derate | >= 0 | 0.2876 |  |  | ns | flow (routed, OpenSTA) | no circuit |
+| setup_fast | worst setup slack, fast corner, 5% derate | >= 0 | 99.8 |  |  | ns | flow (routed, OpenSTA) | no circuit |
+| hold_fast | worst hold slack, fast corner, 5% derate | >= 0 | 0.1269 |  |  | ns | flow (routed, OpenSTA) | no circuit |
+| cmrr (stretch) | CMRR at 50 Hz under mismatch, against the differential gain at 150 Hz | >= 70 | 81.71 to 88.94 (5 samples) |  |  | dB | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| ripple (stretch) | 5 kHz output ripple, high range, peak | <= 1 | 0.02221 | 0.02764 | 0.05894 | mV | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| model_agree (stretch) | model's high-range gain against the transistors', magnitude of the difference | <= 1 | 0.03042 | 0.008552 | 0.05174 | dB | model | extracted demod, ota; schematic buffer, drivers, front, servo |
+| meas_tests (stretch) | failed tests of the measurement code | <= 0 | 0 |  |  |  | measurement tests | no circuit |
+| open_loop_gain | OTA DC gain with the output at vcm and at vcm +- 50 mV, both loads | >= 80 | 85.12 | 87.89 | 76.11 | dB | transistors | extracted demod, ota; schematic buffer, front, servo |
+| open_loop_gain_low_supply | OTA DC gain with the output at vcm and at vcm +- 50 mV, both loads | >= 80 |  |  | 68.68 | dB | transistors | extracted demod, ota; schematic buffer, front, servo |
+| dtpa_boost | demodulator boost, differential, read charge sharing included | 5 to 8 | 6.492 | 6.166 | 6.843 | dB | transistors | extracted demod, ota; schematic buffer |
+| function_powerup_corners | SINAD of the high-range output for 1 mV at 100 Hz, from supply ramp and reset | >= 30 |  | 53.41 | 53.06 | dB | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| ripple_mismatch (stretch) | 5 kHz output ripple with zero input, high range, in every mismatch sample | <= 1 | 0.03012 to 0.5622 (10 samples) |  |  | mV | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| model_gain_hi | model's high-range gain at 100 Hz, from the block simulations alone | 43 to 49 | 46.35 | 46.03 | 46.56 | dB | model | extracted demod, ota; schematic buffer, drivers, front, servo |
+| logic_power | sequencer power at 160 kHz from the flow's power report (an estimate), under the 1.83 uW that the channel's 5.17 uW with the servo leaves | <= 1.8 | 0.2518 |  |  | uW | flow (routed, OpenSTA) | no circuit |
+| servo_gain | high-range gain with 300 mV of electrode offset held by the servo, minus the gain without | -0.5 to 0.5 | -1.889 | -2.725 | -1.951 | dB | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| servo_gain_negative | high-range gain with -300 mV of electrode offset held by the servo, minus the gain without | -0.5 to 0.5 | -1.089 |  |  | dB | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| servo_sinad | SINAD of the high-range output for 1 mV at 100 Hz on 300 mV of electrode offset | >= 30 | 23.14 | 19.9 | 18.8 | dB | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| servo_sinad_negative | SINAD of the high-range output for 1 mV at 100 Hz on -300 mV of electrode offset | >= 30 | 33.32 |  |  | dB | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| servo_settle | from SETTLE's rise after a preset near the cancelling level, until the output's residual offset stays within 2% of the 250 mV linear range | <= 3 | 3.248 | 6.7 | 7.68 | ms | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| servo_settle_negative | residual settling after SETTLE's rise, -300 mV of electrode offset | <= 3 | 3.252 |  |  | ms | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| servo_rail | least distance of either servo output from either rail while 300 mV of offset is held | >= 100 | 250.9 | 267.6 | 212.5 | mV | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| servo_rail_negative | least distance of either servo output from either rail while -300 mV of offset is held | >= 100 | 265.4 |  |  | mV | transistors | extracted demod, ota; schematic buffer, drivers, front, servo |
+| servo_held_offset | output offset that the servo holds in normal mode, leakage included, referred to the input by 43 dB | <= 100 | 0.1383 to 99.15 (10 samples) |  |  | uV | transistors, servo alone with the channel's DC gain | extracted ota; schematic servo |
+| servo_leakage | leakage at the integrator's inputs times the input pseudo-resistors, at the channel output | <= 10 | 0.1535 | 0.05273 | 0.01128 | mV | transistors, servo alone with the channel's DC gain | extracted ota; schematic servo |
+| servo_fast_loop | output error left 3 ms after a 200 mV step in FAST, the channel stood in for by its DC gain | <= 10 | 0.4256 | 0.36 | 0.4869 | mV | transistors, servo alone with the channel's DC gain | extracted ota; schematic servo |
+| servo_corner | model, the servo's high-pass corner in the high range, from its block simulations | <= 0.5 | 0.002724 | 6.377e-05 | 0.3251 | Hz | model | extracted demod, ota; schematic buffer, drivers, front, servo |
+| servo_fast_crossover | model, the servo loop's crossover in FAST, high range, through the hold and the follower's pole | <= 500 | 321.2 | 319.6 | 318.1 | Hz | model | extracted demod, ota; schematic buffer, drivers, front, servo |
+| servo_fast_margin | model, the servo loop's phase margin in FAST at its crossover | >= 45 | 68.87 | 69.92 | 67.6 | deg | model | extracted demod, ota; schematic buffer, drivers, front, servo |
+| ota.pm_cm_ota | phase margin of the CMFB loop, OTA alone with its outputs held at vcm | >= 55 | 69.99 | 74.26 | 64.11 | deg | transistors, OTA alone | extracted ota |
+| demod.boost | demodulator boost, differential, read charge sharing included, with the schematic OTA and followers around it | 5 to 8 | 6.492 | 6.166 | 6.843 | dB | transistors, demodulator alone | extracted demod; schematic buffer, ota |
 <!-- end of performance table -->
 
 ## Supply power
@@ -240,7 +259,7 @@ at the three corners. The lower edge is the DC servo's high-pass, whose corner i
 fast_hot (0.33 Hz), where the 0.5 Hz gain is 1.4 dB down; at tt and slow_cold the passband is flat
 from 0.5 Hz. The upper edge is set by the followers' low-pass and the hold:
 the gain is about 2 dB down at 1 kHz and 6 dB down at 2 kHz. The model agrees with the transistor
-run at 100 Hz to within 0.05 dB.
+run at 100 Hz to within 0.052 dB.
 
 ## Noise
 
@@ -298,10 +317,10 @@ writes them to a file that the model reads when it starts:
 
 | parameter | meaning | measured by | tt |
 |---|---|---|---|
-| a_0 | OTA DC gain | .ac of the front end and OTA, chopper static, at 0.5 Hz | 19,321 (85.7 dB) |
+| a_0 | OTA DC gain | .ac of the front end and OTA, chopper static, at 0.5 Hz | 19,310 (85.7 dB) |
 | c_in, c_s | input and servo capacitor | admittance at 5 kHz | 9.98 pF, 2.99 pF |
 | c_fb_hi, c_fb_lo | feedback capacitor of each range | admittance at 5 kHz | 100.1 fF, 400.0 fF |
-| c_p_hi, c_p_lo | summing-node capacitance | charge balance at the summing node at 5 kHz | 4.93 pF, 4.62 pF |
+| c_p_hi, c_p_lo | summing-node capacitance | charge balance at the summing node at 5 kHz | 4.93 pF, 4.63 pF |
 | r_ps | feedback pseudo-resistor | feedback conductance at 0.5 Hz | 0.99 TOhm |
 | g_b, k_rd | boost and read sharing | two runs of the demodulator with its followers, driven by the sequencer in d_cosim, at +-50 mV | 2.118, 0.9988 |
 | t_track_end, t_read | end of bank A's track window, delay to its read | edges of the same runs | 93.85 us, 12.50 us |
