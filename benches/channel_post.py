@@ -12,8 +12,8 @@ FCHOP = 5e3
 # A fit starts 1 ms after its segment's edge, and 1.5 ms after the range change, where the low range
 # has settled to 0.002 dB. On the 31.7 ms records of a sign-off run of commit 90d3ac8, whose fits
 # took whole periods of the 100 Hz tones, half-period fits from the same starts moved the gains by
-# under 0.033 dB and the powers by under 0.01%, and read SINAD 0.5 to 1.2 dB and ripple up to twice
-# lower and higher (doc/runtime.md).
+# under 0.033 dB and the powers by under 0.01%, read SINAD 0.5 to 1.2 dB lower and read ripple up to
+# two times higher (doc/runtime.md).
 SEGMENTS = {
     "hi100": (100.0, 1e-3),
     "hi150": (150.0, 7e-3),

@@ -74,10 +74,10 @@ def main():
         "ranges allow. Each block's shortest bench (stab for the OTA, dtpa for the demodulator, noise,",
         "startup for the bias and front end, powerup for the whole channel) runs once at each, on the",
         "extracted core, outside CI. Every row is judged against its own limit, and a miss is kept in",
-        "the table." + (" The run below was made before the DC servo was added, so its noise figures leave out"
-                        if without_servo else ""),
+        "the table.",
     ]
     if without_servo:
+        lines[-1] += " The run below was made before the DC servo was added, so its noise figures leave out"
         lines.append("the servo's share.")
     lines += [
         "",

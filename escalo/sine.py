@@ -178,15 +178,21 @@ def sinad_db_half_period(t, y, freq, t0):
     return 20 * np.log10(result.amplitude / np.sqrt(2) / result.residual_rms)
 
 
+def _chop_tones(freq, fchop, harmonics):
+    """fchop and its harmonics up to harmonics * fchop, which must all be clear of the tone."""
+    chop_tones = [number * fchop for number in range(1, harmonics + 1)]
+    if not fchop > 0 or freq in chop_tones:
+        raise ValueError(f"chopper frequency {fchop} Hz must be positive and clear of the tone {freq} Hz")
+    return chop_tones
+
+
 def ripple_peak(t, y, freq, fchop, t0, periods, harmonics=CHOP_HARMONICS):
     """Peak amplitude of the fchop component, in the unit of y.
 
     The fit holds DC, the tone at freq and fchop with its harmonics up to harmonics * fchop,
     over whole periods of freq from t0 (s).
     """
-    chop_tones = [number * fchop for number in range(1, harmonics + 1)]
-    if not fchop > 0 or freq in chop_tones:
-        raise ValueError(f"chopper frequency {fchop} Hz must be positive and clear of the tone {freq} Hz")
+    chop_tones = _chop_tones(freq, fchop, harmonics)
 
     time, values = _window(t, y, t0, periods, freq, max(freq, chop_tones[-1]))
     coefficients, _ = _least_squares(time, values, [freq] + chop_tones)
@@ -200,9 +206,7 @@ def ripple_peak_half_period(t, y, freq, fchop, t0, harmonics=CHOP_HARMONICS):
     whole chop periods keeps the chop tones orthogonal to each other, and the tone, which is not
     orthogonal to them over half its period, is still separated for a pure tone.
     """
-    chop_tones = [number * fchop for number in range(1, harmonics + 1)]
-    if not fchop > 0 or freq in chop_tones:
-        raise ValueError(f"chopper frequency {fchop} Hz must be positive and clear of the tone {freq} Hz")
+    chop_tones = _chop_tones(freq, fchop, harmonics)
     return fit_tones(t, y, [freq] + chop_tones, t0, t0 + 0.5 / freq)[1].amplitude
 
 
